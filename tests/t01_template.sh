@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 # t01 template: the written numbers hold together (checked against the requirement, not the Tcl's own sums).
+LAMX_TEST_NO_KIT=1
 . "$(dirname "$0")/lib.sh"
 tclsh <<'TCL' || exit 1
 source template/lamx_template.tcl

@@ -4,7 +4,7 @@
 # by the separate bench no longer matches its Liberty table).
 . "$(dirname "$0")/lib.sh"
 c=lamx__xorxnor2_1
-make -s build/$c/layout/$c.gds build/lib/lamx__tt_025C_1v80.lib
+make -s build/$c/layout/$c.gds build/lib/lamx__tt_025C_1v80.lib || die "make failed"
 d=$root/build/damage
 for k in xcut abswap; do
   bash signoff/damage.sh $c $k $d/$k >/dev/null || die "could not damage ($k)"
