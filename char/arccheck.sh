@@ -1,12 +1,18 @@
 #!/usr/bin/env bash
-# arccheck.sh CORNER [LIB] -- independent re-simulation of one arc per logic cell vs the Liberty.
+# arccheck.sh [-d DIR] [-s SIMFILE] CORNER [LIB ...] -- independent re-simulation of one arc of every logic cell
+# (cells/ with a non-empty .func function) vs the Liberty, one ngspice deck for all cells.  CORNER tt|ss|auto
+# (auto: from the first LIB's library name); no LIB: build/lib/<libname>.lib.  -s saves the simulation for
+# `arccheck.tcl -load SIMFILE LIB...` (compare more Liberty copies without simulating again).
 set -uo pipefail
 source "$(dirname "$0")/../scripts/kit.sh"
 source "$LAMX_ROOT/char/netlist.sh"
-corner=${1:?usage: arccheck.sh CORNER [LIB]}
-case $corner in tt) lib=${2:-$LAMX_ROOT/build/lib/lamx__tt_025C_1v80.lib};; ss) lib=${2:-$LAMX_ROOT/build/lib/lamx__ss_100C_1v60.lib};; *) echo "corner?"; exit 2;; esac
-fail=0
-for c in lamx__inv_1 lamx__xorxnor2_1; do
-  tclsh "$LAMX_ROOT/char/arccheck.tcl" $c $corner "$(lamx_netlist $c)" "$lib" || fail=1
+opts=()
+while getopts d:s: o; do case $o in d) opts+=(-dir "$OPTARG");; s) opts+=(-save "$OPTARG");; *) echo "usage: arccheck.sh [-d DIR] [-s SIMFILE] CORNER [LIB ...]" >&2; exit 2;; esac; done
+shift $((OPTIND-1))
+[ $# -ge 1 ] || { echo "usage: arccheck.sh [-d DIR] [-s SIMFILE] CORNER [LIB ...]" >&2; exit 2; }
+pairs=""
+for d in "$LAMX_ROOT"/cells/lamx__*; do
+  c=$(basename "$d"); grep -q '^set functions {[^}]' "$d/$c.func" && pairs="$pairs $c $(lamx_netlist "$c")"
 done
-exit $fail
+[ -n "$pairs" ] || { echo "FAIL arccheck: no logic cells"; exit 1; }
+exec tclsh "$LAMX_ROOT/char/arccheck.tcl" "${opts[@]}" -cells "$pairs" "$@"

@@ -1,5 +1,5 @@
 # libcompare.tcl -- compare every figure of a committed Liberty with a regenerated one.
-# usage: tclsh libcompare.tcl COMMITTED.lib REGENERATED.lib          (libcompare.sh)
+# usage: tclsh libcompare.tcl COMMITTED.lib REGENERATED.lib [REGENERATED.lib ...]     (libcompare.sh)
 # Structure must be identical (same groups, attributes, table sizes; comments ignored).
 # Numbers: time figures (delay/transition tables, slew indices, max_transition) within
 # max(1 %, 0.5 ps); every other number (capacitance, power, area, ...) within 1 %.
@@ -20,9 +20,9 @@ proc lamx::libcmp::is_time {path} {
 }
 proc lamx::libcmp::isnum {x} { expr {[string is double -strict $x]} }
 
-proc lamx::libcmp::compare {fa fb} {
+proc lamx::libcmp::compare {fa fb {a ""}} {
     variable rel; variable abs_time
-    set a [lamx::libparse::flatten [lamx::libparse::parse $fa]]
+    if {$a eq ""} { set a [lamx::libparse::flatten [lamx::libparse::parse $fa]] }
     set b [lamx::libparse::flatten [lamx::libparse::parse $fb]]
     set miss {}
     set nnum 0; set worst 0.0; set worstk ""
@@ -55,17 +55,32 @@ proc lamx::libcmp::compare {fa fb} {
     return [list $miss $nnum $worst $worstk]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "libcompare.tcl"} {
-    if {[llength $argv] != 2} { puts stderr "usage: libcompare.tcl COMMITTED.lib REGENERATED.lib"; exit 2 }
-    lassign $argv fa fb
-    foreach f [list $fa $fb] { if {![file exists $f]} { puts "FAIL libcompare: $f missing"; exit 1 } }
-    if {[catch {lamx::libcmp::compare $fa $fb} r]} { puts "FAIL libcompare: $r"; exit 1 }
-    lassign $r miss nnum worst worstk
-    foreach m [lrange $miss 0 29] { puts "  $m" }
-    if {[llength $miss] > 30} { puts "  ... [expr {[llength $miss]-30}] more" }
-    if {[llength $miss]} {
-        puts "FAIL libcompare: [llength $miss] miss(es) comparing $fa with $fb ($nnum numbers)"
-        exit 1
+# one committed file against one or more regenerated files; with more than one, each file also gets a
+# `VERDICT PASS|FAIL FILE` line (damage_lib.tcl verdicts).  The committed file is read once.
+proc lamx::libcmp::main {fa fbs} {
+    foreach f [concat [list $fa] $fbs] { if {![file exists $f]} { puts "FAIL libcompare: $f missing"; return 1 } }
+    set ra [lamx::libparse::flatten [lamx::libparse::parse $fa]]
+    set bad 0
+    foreach fb $fbs {
+        if {[catch {compare $fa $fb $ra} r]} {
+            puts "FAIL libcompare: $fb: $r"; set miss x
+        } else {
+            lassign $r miss nnum worst worstk
+            foreach m [lrange $miss 0 29] { puts "  $m" }
+            if {[llength $miss] > 30} { puts "  ... [expr {[llength $miss]-30}] more" }
+            if {[llength $miss]} {
+                puts "FAIL libcompare: [llength $miss] miss(es) comparing $fa with $fb ($nnum numbers)"
+            } else {
+                puts [format "PASS libcompare: %s = %s: %d numbers, worst relative difference %.3f %% %s" $fa $fb $nnum [expr {100*$worst}] $worstk]
+            }
+        }
+        if {[llength $miss]} { set bad 1 }
+        if {[llength $fbs] > 1} { puts "VERDICT [expr {[llength $miss] ? {FAIL} : {PASS}}] $fb" }
     }
-    puts [format "PASS libcompare: %s = %s: %d numbers, worst relative difference %.3f %% %s" $fa $fb $nnum [expr {100*$worst}] $worstk]
+    return $bad
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "libcompare.tcl"} {
+    if {[llength $argv] < 2} { puts stderr "usage: libcompare.tcl COMMITTED.lib REGENERATED.lib \[REGENERATED.lib ...\]"; exit 2 }
+    exit [lamx::libcmp::main [lindex $argv 0] [lrange $argv 1 end]]
 }

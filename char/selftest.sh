@@ -1,10 +1,13 @@
 #!/usr/bin/env bash
 # selftest.sh -- every char check must fail on a damaged input (and pass on the good one).
-# Needs build/lib/*.lib and lamx.v (make liberty verilog); arccheck uses the netlists they were made from. ~25 s.
+# Needs build/lib/*.lib and lamx.v (make liberty verilog); arccheck uses the netlists they were made from.
+# Work folder: $SELFTEST_DIR (default build/char_selftest).  3 ngspice runs (arccheck once for the good
+# and the scaled Liberty, simcheck once for both damaged netlists, the char iteration limit); ~20 s.
+# The limit cases (just past / just inside every tolerance) are in tests/t14, t21 and t22.
 set -uo pipefail
 source "$(dirname "$0")/../scripts/kit.sh"
 source "$LAMX_ROOT/char/netlist.sh"
-C=$LAMX_ROOT/char; D=$LAMX_ROOT/build/char_selftest; rm -rf "$D"; mkdir -p "$D"
+C=$LAMX_ROOT/char; D=${SELFTEST_DIR:-$LAMX_ROOT/build/char_selftest}; rm -rf "$D"; mkdir -p "$D"; D=$(cd "$D" && pwd)
 TT=$LAMX_ROOT/build/lib/lamx__tt_025C_1v80.lib
 bad=0
 expect() { # expect pass|fail NAME CMD...
@@ -24,22 +27,28 @@ expect fail libcompare_struct tclsh $C/libcompare.tcl "$TT" "$D/notiming.lib"
 expect pass sta_read_good     $C/sta_read.sh "$TT"
 expect fail sta_read_bad      $C/sta_read.sh "$D/badsense.lib"
 expect fail sta_read_missing  $C/sta_read.sh "$D/missing.lib"
-# arccheck (on the netlist the Liberty was made from) against a Liberty with delays scaled by 0.9
-SCH=$LAMX_ROOT/cells/lamx__inv_1/lamx__inv_1.spice
+# arccheck (on the netlist the Liberty was made from): one simulation, then the Liberty with delays x 0.9;
+# the declared and the default arc of every cell are found in the Liberty
 XN=$(lamx_netlist lamx__xorxnor2_1)
-expect pass arccheck_good     tclsh $C/arccheck.tcl lamx__xorxnor2_1 tt "$XN" "$TT"
-expect fail arccheck_scaled   tclsh $C/arccheck.tcl lamx__xorxnor2_1 tt "$XN" "$D/slow.lib"
-# simcheck: XOR-side restorer N3 removed (weak 0 through pfets), and XOR/XNOR swapped
+expect pass arccheck_good     tclsh $C/arccheck.tcl -dir "$D/arc" -save "$D/arc.sim" lamx__xorxnor2_1 tt "$XN" "$TT"
+expect fail arccheck_scaled   tclsh $C/arccheck.tcl -load "$D/arc.sim" "$D/slow.lib"
+expect pass arccheck_arcs     tclsh $C/arccheck.tcl -plan "$TT"
+# simcheck: XOR-side restorer N3 removed (weak 0 through pfets), and XOR/XNOR swapped; one deck for both
 X=$LAMX_ROOT/cells/lamx__xorxnor2_1/lamx__xorxnor2_1.spice
 grep -v '^XN3 ' "$X" > "$D/xor_noN3.spice"
 sed '/^X/{s/XNOR/TMPQ/g;s/XOR/XNOR/g;s/TMPQ/XOR/g}' "$X" > "$D/xor_swapped.spice"
-expect fail simcheck_noN3     tclsh $C/simcheck.tcl lamx__xorxnor2_1 tt "$D/xor_noN3.spice" "$D/sim_noN3"
-expect fail simcheck_swapped  tclsh $C/simcheck.tcl lamx__xorxnor2_1 tt "$D/xor_swapped.spice" "$D/sim_swapped"
+tclsh $C/simcheck.tcl -variants lamx__xorxnor2_1 tt "$D/sim_damaged" "$D/xor_noN3.spice" "$D/xor_swapped.spice" > "$D/simcheck_damaged.out" 2>&1
+for n in noN3 swapped; do
+  if grep -qx "VERDICT FAIL $D/xor_$n.spice" "$D/simcheck_damaged.out"; then echo "ok   simcheck_$n: fail as expected"
+  else echo "BAD  simcheck_$n: expected fail (see $D/simcheck_damaged.out)"; bad=1; fi
+done
 # verilog: damaged function
 sed 's/assign XOR = (A^B);/assign XOR = (A\&B);/' "$LAMX_ROOT/build/lib/lamx.v" > "$D/bad.v"
+export VCHECK_DIR=$D/vcheck
 expect pass verilog_good      $C/verilog_check.sh
 expect fail verilog_bad       $C/verilog_check.sh "$D/bad.v"
 # lamx_char: the slew iteration must give up after its run count (drv_iter=1 -> no main run)
+SCH=$LAMX_ROOT/cells/lamx__inv_1/lamx__inv_1.spice
 cat > "$D/iter1.tcl" <<TCL
 source $C/lamx_char.tcl
 set lamx::env::drv_iter 1

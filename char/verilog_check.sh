@@ -4,9 +4,13 @@
 # evaluated in Tcl) must pass.  Any compiler output counts as a failure.
 set -uo pipefail
 source "$(dirname "$0")/../scripts/kit.sh"
+# Work folder: $VCHECK_DIR (default build/lib/vcheck).  The testbench generator reads the Liberty the model
+# names in its header (`from NAME.lib`) from build/lib/.
 v=${1:-$LAMX_ROOT/build/lib/lamx.v}
-d=$LAMX_ROOT/build/lib/vcheck; mkdir -p "$d"
-tclsh "$LAMX_ROOT/char/verilog_write.tcl" "$LAMX_ROOT/build/lib/lamx__tt_025C_1v80.lib" "$d/unused.v" "$d/tb.v" >/dev/null || exit 1
+d=${VCHECK_DIR:-$LAMX_ROOT/build/lib/vcheck}; mkdir -p "$d"
+lib=$(sed -n 's/^\/\/.* from \(lamx__[^ ]*\.lib\).*/\1/p' "$v" | head -1)
+[ -n "$lib" ] && [ -f "$LAMX_ROOT/build/lib/$lib" ] || { echo "FAIL verilog_check: $v names no Liberty in build/lib ('$lib')"; exit 1; }
+tclsh "$LAMX_ROOT/char/verilog_write.tcl" "$LAMX_ROOT/build/lib/$lib" "$d/unused.v" "$d/tb.v" >/dev/null || exit 1
 fail=0
 for opt in "" "-DUSE_POWER_PINS"; do
   out=$(iverilog -g2005 -gspecify -Wall $opt -o "$d/sim" "$v" "$d/tb.v" 2>&1); rc=$?

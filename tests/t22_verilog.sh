@@ -1,9 +1,29 @@
 #!/usr/bin/env bash
 # t22 Verilog: lamx.v compiles cleanly in iverilog (with and without power pins, specify blocks on) and
-# meets <cell>.func on every input vector; the committed lib/lamx.v equals the regenerated one.
+# meets <cell>.func on every input vector; the committed lib/lamx.v equals the regenerated one apart from
+# comment lines (specify numbers included); signoff/specify_check.tcl finds every specify delay equal to the
+# Liberty value it comes from, in both files. Limit cases on copies: each delay +-10 % and its last digit
+# one unit away from the Liberty value fail, the same Liberty value re-rounded (one digit more / less)
+# passes; rise/fall swapped, polarity flipped, a path removed fail; the other corner's Liberty fails.
 . "$(dirname "$0")/lib.sh"
+T=$root/build/tests/t22_verilog; rm -rf "$T"; mkdir -p "$T"
 make -s verilog
-bash char/verilog_check.sh || die "verilog check"
-mask() { grep -v "^//" "$1" | sed -E "s/[0-9]+\.[0-9]+/N/g"; }
-diff <(mask lib/lamx.v) <(mask build/lib/lamx.v) >/dev/null || die "lib/lamx.v differs in structure from build/lib/lamx.v (run make lib); its numbers come from the Liberty checked in t21"
-result "verilog: compiles, all vectors right, committed = regenerated"
+VCHECK_DIR=$T/vcheck bash char/verilog_check.sh || die "verilog check"
+diff <(grep -v '^\s*//' lib/lamx.v) <(grep -v '^\s*//' build/lib/lamx.v) || die "lib/lamx.v differs from build/lib/lamx.v (run make lib)"
+for v in lib/lamx.v build/lib/lamx.v; do tclsh signoff/specify_check.tcl "$v" > "$T/$(echo $v | tr / _).out" || { cat "$T/$(echo $v | tr / _).out"; die "specify delays of $v"; }
+  tail -1 "$T/$(echo $v | tr / _).out"; done
+name=$(sed -n 's/^\/\/.* from \(lamx__[^ ]*\.lib\).*/\1/p' build/lib/lamx.v | head -1)
+[ -f "build/lib/$name" ] || die "build/lib/lamx.v names no Liberty in build/lib ('$name')"
+grep -v '^\s*//' build/lib/lamx.v > "$T/nocomment.v"
+tclsh signoff/specify_check.tcl -lib "build/lib/$name" "$T/nocomment.v" | tail -1 | grep -q '^PASS.*documented point' || die "model without comment: documented point"
+result "specify: comment-less model checked at the documented point"
+for other in build/lib/lamx__*.lib; do
+  [ "$(basename "$other")" = "$name" ] && continue
+  tclsh signoff/specify_check.tcl -lib "$other" build/lib/lamx.v > "$T/other_$(basename "$other").out" && die "specify delays pass against $other"
+  result "caught: specify delays checked against $(basename "$other") ($(grep -c '^FAIL lamx' "$T/other_$(basename "$other").out") paths differ)"
+done
+tclsh char/damage_lib.tcl specify build/lib/lamx.v "build/lib/$name" "$T/specify" > /dev/null || die "specify copies"
+tclsh signoff/specify_check.tcl -lib "build/lib/$name" $(awk '{print $1}' "$T/specify/manifest.txt") > "$T/specify.out"
+tclsh char/damage_lib.tcl verdicts "$T/specify/manifest.txt" "$T/specify.out" "specify_check" > "$T/specify.verdicts" || { grep -v '^ok' "$T/specify.verdicts"; die "specify limit cases"; }
+result "$(tail -1 "$T/specify.verdicts")"
+result "verilog: compiles, all vectors right, committed = regenerated, specify = Liberty"
