@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
-# xor_kit.sh OURS.gds [--cells a,b] : fail (exit 1) if any of our cells equals a kit sky130_fd_sc_hd cell
-# by comparing device cores (diff/poly/li1/met1 with rails removed, aligned at the diff+poly bbox, R0 MX MY R180).
-# See xor_kit.py for the method. Exit 2 = input error, 3 = nokit.
+# xor_kit.sh OURS.gds [--cells a,b] : fail (exit 1) if any of our cells is too similar to a kit sky130_fd_sc_hd cell:
+# D = min over R0/MX/MY/R180 and small shifts of sum XOR / sum OR of the device cores (diff/poly/licon/li1/mcon/met1,
+# rails removed) < threshold (0.25). Prints the nearest kit cell and D per cell. See xor_kit.py and docs/xor_kit.md.
+# Exit 2 = input error, 3 = nokit.
 set -u
 HERE=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 source "$HERE/../scripts/kit.sh"
 if [ $# -lt 1 ] || [ "$1" = "--help" ] || [ "$1" = "-h" ]; then
-  echo "usage: $(basename "$0") OURS.gds [--cells a,b]   (XOR our cells vs every kit sky130_fd_sc_hd cell; exit 1 on an equal pair)"
+  echo "usage: $(basename "$0") OURS.gds [--cells a,b]   (our cells vs every kit sky130_fd_sc_hd cell; exit 1 when one is too similar)"
   [ $# -lt 1 ] && exit 2 || exit 0
 fi
 OURS=$1; shift

@@ -1,14 +1,25 @@
 #!/usr/bin/env bash
-# t15 damaged copies of the XOR-XNOR are caught: a spacing cut below the rule (Magic DRC and KLayout deck),
-# the only contact of a node removed, A and B swapped, node X cut (LVS), a device width unlike the schematic
-# (LVS property errors, although netgen still prints a unique match).
+# t15 damaged copies of the XOR-XNOR are caught: an li1 gap of 0.10 um (li.3 asks 0.17; Magic DRC and KLayout
+# deck, and li.3 must be the only rule either reports), the only contact of a node removed, A and B swapped, node X
+# cut (LVS), a device width unlike the schematic (LVS property errors, although netgen still prints a unique match).
 . "$(dirname "$0")/lib.sh"
 c=lamx__xorxnor2_1
 make -s build/$c/layout/$c.gds build/lamx__tap_1/layout/lamx__tap_1.gds
-d=$root/build/damage
-for k in spacing contact abswap xcut; do bash signoff/damage.sh $c $k $d/$k >/dev/null || die "could not damage ($k)"; done
-expect_fail "spacing cut (magic drc)" env LAMX_EXTRA_PATHS=$d/spacing bash signoff/magic_drc.sh drc_dmg $d/spacing_drc "{lamx__tap_1 $c lamx__tap_1}"
-expect_fail "spacing cut (klayout deck)" bash signoff/klayout_drc.sh $d/spacing_drc/drc_dmg.gds drc_dmg $d/spacing_kl
+d=$root/build/tests/t15_damage_cells; rm -rf $d; mkdir -p $d
+for k in contact abswap xcut; do bash signoff/damage.sh $c $k $d/$k >/dev/null || die "could not damage ($k)"; done
+# spacing: the gate-2 li1 pad grown down to 0.10 um from the X li1 line (signoff/damage.tcl li1space)
+out=$(bash signoff/damage_drc.sh $c li1space 0.10 $d/spacing) || die "could not damage or Magic-check (spacing)"
+echo "$out"
+read -r _ mn mr < <(grep '^MAGIC_RULES ' <<<"$out"); read -r _ gds top < <(grep '^GDS ' <<<"$out")
+kout=$("$PYTHON_EXE" signoff/klayout_cases.py $d/spacing_kl "spacing=$gds:$top") || die "KLayout deck run failed (spacing)"
+echo "$kout"
+read -r _ _ kn kr < <(grep '^KLAYOUT_CASE spacing ' <<<"$kout")
+[ "$mn" -gt 0 ] || die "damage not caught: spacing cut (magic drc)"
+result "caught: spacing cut (magic drc): $mr"
+[ "$kn" -gt 0 ] || die "damage not caught: spacing cut (klayout deck)"
+result "caught: spacing cut (klayout deck): $kr"
+[ "$(tr ',' '\n' <<<"$mr" | cut -d: -f1 | sort -u)" = li.3 ] || die "spacing cut: Magic reports rules other than li.3: $mr"
+[ "$(tr ',' '\n' <<<"$kr" | cut -d: -f1 | sort -u)" = li.3 ] || die "spacing cut: KLayout reports rules other than li.3: $kr"
 for k in contact abswap xcut; do
   expect_fail "$k (lvs)" env LAMX_LVS_OUT=$d/${k}_lvs bash signoff/lvs.sh $c $d/$k
 done
@@ -21,7 +32,7 @@ echo "$out"
 grep -q "Circuits match uniquely" $d/width_lvs/lvs.rpt || die "width case: expected netgen's topology match (the trap)"
 result "caught: P4 width differs from the schematic (LVS property errors, topology matched uniquely)"
 # the undamaged copy made the same way passes (the damage, not the copying, is what fails)
-bash signoff/damage.sh $c spacing $d/none >/dev/null
+bash signoff/damage.sh $c contact $d/none >/dev/null
 cp build/$c/layout/$c.mag $d/none/
 LAMX_LVS_OUT=$d/none_lvs bash signoff/lvs.sh $c $d/none || die "undamaged copy failed LVS"
-result "damage: spacing (2 DRC decks), contact, A/B swap, X cut (LVS) all caught; clean copy passes"
+result "damage: spacing (2 DRC decks, li.3 only), contact, A/B swap, X cut (LVS) all caught; clean copy passes"
