@@ -54,7 +54,9 @@ build/lib/sizes.txt: $(LAYOUTS)
 LIBS := $(foreach k,$(CORNERS),build/lib/lamx__$(k).lib)
 liberty: $(LIBS)
 # one run characterises every logic cell at both corners and writes both Liberty files and the Verilog
-$(LIBS) build/lib/lamx.v &: $(EXTS) build/lib/sizes.txt $(wildcard char/*.tcl char/*.sh) $(foreach c,$(LOGIC),cells/$(c)/$(c).func)
+# (only the files that make the Liberty: editing a checker in char/ does not re-characterise)
+CHAR_SRC := $(addprefix char/,build.sh char.sh netlist.sh lamx_char.tcl lamx_env.tcl liberty_write.tcl verilog_write.tcl libparse.tcl)
+$(LIBS) build/lib/lamx.v &: $(EXTS) build/lib/sizes.txt $(CHAR_SRC) template/lamx_template.tcl $(foreach c,$(LOGIC),cells/$(c)/$(c).func)
 	bash char/build.sh
 
 verilog: build/lib/lamx.v

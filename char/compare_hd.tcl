@@ -1,5 +1,5 @@
 # compare_hd.tcl -- our cells vs kit sky130_fd_sc_hd cells on the SAME bench as the
-# characterisation (lamx::char::run: same Thevenin driver, same pin-slew iteration, same loads,
+# characterisation (lamx::char::run: same driver cell and holder, same pin-slew iteration, same loads,
 # same energy and leakage definitions).  Reported only, never a pass mark.
 # usage: tclsh compare_hd.tcl CORNER [OURNETLIST_INV OURNETLIST_XOR]       (compare_hd.sh)
 # Pairs: lamx__inv_1 vs sky130_fd_sc_hd__inv_1; lamx__xorxnor2_1 vs sky130_fd_sc_hd__xor2_1 +
@@ -66,8 +66,22 @@ proc lamx::cmp::summary {r} {
         dict for {key vals} $ev { foreach v $vals { set sum [expr {$sum + $v}] }; incr n 2 }
         dict set s "internal energy per input transition @[lindex [dict get $r loads] $j]pF (fJ)" [expr {1000*$sum/$n}]
     }
+    # total energy per input transition (fJ): everything drawn from VDD and the input drivers over one
+    # rise and one fall of the input, halved, averaged over the events (input, side state); nothing subtracted
+    for {set j 0} {$j < $nj} {incr j} {
+        set ev {}
+        foreach a [dict get $r arcs] {
+            dict set ev "[dict get $a pin]|[dict get $a when]" [expr {[at [dict get $a tables rise_energy_total] 0 $j] + [at [dict get $a tables fall_energy_total] 0 $j]}]
+        }
+        set sum 0.0
+        dict for {key v} $ev { set sum [expr {$sum + $v}] }
+        dict set s "total energy per input transition @[lindex [dict get $r loads] $j]pF (fJ)" [expr {1000*$sum/(2*[dict size $ev])}]
+    }
     dict for {p c} [dict get $r pincap] {
         dict set s "input cap $p rise/fall max (fF)" [expr {1000*max([lindex $c 0],[lindex $c 1])}]
+    }
+    dict for {p c} [dict get $r pincharge] {
+        dict set s "input charge/VDD $p rise/fall max (fF)" [expr {1000*max([lindex $c 0],[lindex $c 1])}]
     }
     set sum 0.0
     dict for {w v} [dict get $r leakage] { dict set s "leakage $w (nW)" $v; set sum [expr {$sum + $v}] }
@@ -85,8 +99,10 @@ proc lamx::cmp::run {corner ournets} {
         [list lamx__xorxnor2_1 [lindex $ournets 1] hdpair__xorxnor2 {inputs {A B} outputs {XOR XNOR} functions {XOR "(A^B)" XNOR "!(A^B)"}}]]
     set txt {}
     lappend txt "# lamxlib vs sky130_fd_sc_hd, corner $corner ([lamx::env::corner $corner section], [lamx::env::corner $corner temp] C, [lamx::env::corner $corner vdd] V)"
-    lappend txt "# Same bench as the characterisation (char/lamx_char.tcl): ideal ramp through $lamx::env::r_drv ohm, pin slew iterated"
-    lappend txt "# to the index; pin slew $slews ns; loads $loads pF on the measured output, $lamx::env::side_load pF on others."
+    lappend txt "# Same bench as the characterisation (char/lamx_char.tcl): each input driven by $lamx::env::drive (a capacitor on its"
+    lappend txt "# output sets the pin slew), static inputs held by [lamx::env::hold_words]; pin slew $slews ns; loads $loads pF on the"
+    lappend txt "# measured output, $lamx::env::side_load pF on others.  Input cap: as in the Liberty (driver delay/slew match); input"
+    lappend txt "# charge/VDD: all the charge into the pin.  Total energy: drawn from VDD and into the inputs, nothing subtracted."
     lappend txt "# hd xor-xnor = sky130_fd_sc_hd__xor2_1 + sky130_fd_sc_hd__xnor2_1 sharing A and B.  Energy: internal energy"
     lappend txt "# (as in the Liberty) summed over the outputs of one input edge, averaged over all input edges.  Report only."
     lappend txt "# [lamx::env::ngspice_version], models $lamx::env::kit_lib, git [lamx::env::git_rev]"

@@ -1,12 +1,15 @@
 # lamx_char.tcl -- NLDM characterisation of one cell at one corner with ngspice (batch).
 # usage: tclsh lamx_char.tcl CELL CORNER NETLIST OUTDIR     (called by char.sh)
 #
-# Bench (see char/README.md): every cell input is driven by a Thevenin driver: an ideal linear
-# ramp -> series resistance r_drv -> a 0 V sense source -> the cell pin.  The ramp duration of
-# every edge is iterated (at most drv_iter ngspice runs) until the 20-80 % time measured at the
-# cell pin equals the table index.  All table points, the pin-capacitance and the leakage states
-# are separate copies of the bench in ONE deck simulated by ONE transient, so each iteration is
-# one ngspice run.  Each copy sees an input rise at t0 and a fall at t0+win.
+# Bench (see char/README.md): the switching input is driven by a real library cell (lamx::env::drive,
+# the weakest inverter, its extracted netlist) whose input is an ideal ramp of drv_slew; the pin slew is
+# set to the table index by a capacitor on the driver's output (the rest of the net's fanout), iterated
+# (at most drv_iter ngspice runs) until the 20-80 % time measured at the cell pin equals the index.  Where
+# even no capacitor gives a slower pin edge than the index, the entry is taken there (the fastest edge
+# the driver gives).  Static inputs are held by the output of lamx::env::hold.  Every table point and
+# edge, each pin-capacitance copy, each reference capacitor and each leakage state is a separate copy of
+# the bench in ONE deck simulated by ONE transient, so each iteration is one ngspice run.  Each copy has
+# one edge, at t0; the pin starts at the level before it.
 source [file join [file dirname [info script]] lamx_env.tcl]
 
 namespace eval lamx::char {}
@@ -32,10 +35,9 @@ proc lamx::char::sdfcond {vals} {
     join $t " && "
 }
 
-# Build the copy list.  func: dict from read_func.  Returns list of copy dicts.
-proc lamx::char::copies {func slews loads} {
+# all events: {pin side sw} for every input and side state that makes an output switch
+proc lamx::char::events {func} {
     set ins [dict get $func inputs]; set outs [dict get $func outputs]; set fns [dict get $func functions]
-    set cp {}
     set events {}
     foreach p $ins {
         set others [lsearch -all -inline -exact -not $ins $p]
@@ -50,19 +52,32 @@ proc lamx::char::copies {func slews loads} {
             lappend events [dict create pin $p side $side sw $sw]
         }
     }
+    return $events
+}
+# Build the copy list (one edge each: edge r = the pin rises).  Kinds: t timing point, c pin capacitance,
+# l leakage state, ref the driver alone on a reference capacitor.  Returns list of copy dicts.
+proc lamx::char::copies {func slews loads} {
+    set cp {}
     set ev 0
-    foreach e $events {
+    foreach e [events $func] {
         dict for {o sense} [dict get $e sw] {
-            foreach s $slews si [lamx::char::iota [llength $slews]] {
-                foreach l $loads li [lamx::char::iota [llength $loads]] {
-                    lappend cp [dict merge $e [dict create kind t ev $ev out $o sense $sense si $si li $li slew $s load $l]]
+            foreach s $slews si [iota [llength $slews]] {
+                foreach l $loads li [iota [llength $loads]] {
+                    foreach edge {r f} {
+                        lappend cp [dict merge $e [dict create kind t ev $ev out $o sense $sense si $si li $li slew $s load $l edge $edge]]
+                    }
                 }
             }
         }
-        lappend cp [dict merge $e [dict create kind c ev $ev slew $lamx::env::cap_slew load $lamx::env::side_load]]
+        foreach cl $lamx::env::pincap_load {
+            foreach cx $lamx::env::cap_extra { foreach edge {r f} { lappend cp [dict merge $e [dict create kind c ev $ev edge $edge cx $cx cl $cl]] } }
+        }
         incr ev
     }
-    foreach st [states $ins] { lappend cp [dict create kind l state $st] }
+    foreach st [states [dict get $func inputs]] { lappend cp [dict create kind l state $st] }
+    foreach cx $lamx::env::cap_extra {
+        foreach cr $lamx::env::cap_refs { foreach edge {r f} { lappend cp [dict create kind ref load $cr edge $edge cx $cx] } }
+    }
     return $cp
 }
 # measurement lookup (ngspice lower-cases names)
@@ -74,18 +89,88 @@ proc lamx::char::r {res nm} {
 proc lamx::char::rx {res nm} { dict exists $res [string tolower $nm] }
 proc lamx::char::iota {n} { set r {}; for {set i 0} {$i < $n} {incr i} { lappend r $i }; return $r }
 
-# Write the deck.  ramps: dict copyidx -> {rr rf} (s).  Returns deck path.
-proc lamx::char::deck {dir cell corner net func cps ramps {cal 0}} {
+# A one-input one-output library cell used in the bench (driver, holder): dict kind cell name file pins in out
+proc lamx::char::benchcell {v dir} {
+    set hf [lamx::env::read_func $v]
+    if {[llength [dict get $hf inputs]] != 1 || [llength [dict get $hf outputs]] != 1} { error "bench cell $v is not a one-input one-output cell" }
+    set hn [lamx::env::prep_netlist $v [lamx::env::netlist_of $v] [file join $dir benchcell_$v]]
+    dict create kind cell name $v file [dict get $hn file] pins [dict get $hn pins] \
+        in [dict get $hf inputs] out [dict get $hf outputs]
+}
+# How static inputs are held (lamx::env::hold): dict kind r R ohm, or a benchcell
+proc lamx::char::holder {dir} {
+    lassign $lamx::env::hold kind v
+    switch -- $kind {
+        r    { return [dict create kind r R $v] }
+        cell { return [benchcell $v $dir] }
+        default { error "lamx::env::hold: unknown kind '$kind' (r|cell)" }
+    }
+}
+# pF load of output o in a pin-capacitance copy of load kind cl (an element of lamx::env::pincap_load)
+proc lamx::char::capload {func o cl} {
+    switch -- $cl {
+        max_capacitance { return [lamx::env::max_cap $func $o] }
+        min_load        { return [lindex $lamx::env::loads 0] }
+        default         { error "pincap_load: unknown load '$cl' (max_capacitance|min_load)" }
+    }
+}
+# the instance line of holder h: input tied to the rail opposite to value val, output on node out, supply vddh
+proc lamx::char::holdline {h name val out} { cellline $h $name [expr {$val ? 0 : "vddh"}] $out }
+# the instance line of bench cell h: input on node in, output on node out, supply vddh
+proc lamx::char::cellline {h name in out} {
+    set conn {}
+    foreach pn [dict get $h pins] {
+        if {$pn eq [dict get $h in]} { lappend conn $in
+        } elseif {$pn eq [dict get $h out]} { lappend conn $out
+        } elseif {$pn in {VGND VNB}} { lappend conn 0
+        } elseif {$pn in {VPWR VPB}} { lappend conn vddh
+        } else { error "holder pin $pn is not its input, output or a supply" }
+    }
+    return "$name [join $conn] [dict get $h name]"
+}
+
+# capacitance (F) whose reference delay equals delay d: linear between the bracketing references
+proc lamx::char::match {refs d what} {
+    set refs [lsort -real -index 1 $refs]
+    for {set i 1} {$i < [llength $refs]} {incr i} {
+        lassign [lindex $refs [expr {$i-1}]] d0 c0
+        lassign [lindex $refs $i] d1 c1
+        if {$d1 <= $d0} { error "reference delays not increasing with C ($d0 s at $c0 F, $d1 s at $c1 F)" }
+        if {$d >= $d0 && $d <= $d1} { return [expr {$c0 + ($d-$d0)*($c1-$c0)/($d1-$d0)}] }
+    }
+    error "pin capacitance of $what: driver delay [format %.4g $d] s outside the references ([format %.4g [lindex $refs 0 0]]..[format %.4g [lindex $refs end 0]] s); extend lamx::env::cap_refs"
+}
+
+# pwl of the driver's input for a pin edge (r: the pin rises, so the driver's input falls) starting at t, ramp rr (s)
+proc lamx::char::drvpwl {edge V t rr} {
+    if {$edge eq "r"} { return [format "pwl(0 %.6g %.6g %.6g %.6g 0)" $V $t $V [expr {$t+$rr}]] }
+    return [format "pwl(0 0 %.6g 0 %.6g %.6g)" $t [expr {$t+$rr}] $V]
+}
+proc lamx::char::dir {up} { expr {$up ? "rise" : "fall"} }
+
+# Write the deck.  cext: dict copyidx -> capacitor (F) on the driver output of a timing copy.
+# hold, drv: from lamx::char::holder / benchcell.  Returns deck path.
+proc lamx::char::deck {dir cell corner net func cps cext hold drv {cal 0}} {
     set V [lamx::env::corner $corner vdd]
     set win [lamx::env::window $corner]
-    set t0 $lamx::env::t0; set tr $t0; set tf [expr {$t0 + $win}]; set stop [expr {$t0 + 2*$win}]
+    set t0 $lamx::env::t0; set stop [expr {$t0 + $win}]
     set R $lamx::env::r_drv
-    set ins [dict get $func inputs]; set outs [dict get $func outputs]
+    set ins [dict get $func inputs]; set outs [dict get $func outputs]; set fns [dict get $func functions]
     set lo [expr {$lamx::env::slew_lo*$V}]; set hi [expr {$lamx::env::slew_hi*$V}]; set mid [expr {$lamx::env::dly_th*$V}]
+    # the driver's input ramp, 0-100 % (s)
+    set rr [expr {$lamx::env::drv_slew*1e-9/($lamx::env::slew_hi-$lamx::env::slew_lo)}]
     set d {}
     lappend d "* lamx characterisation bench: $cell corner $corner (generated by lamx_char.tcl)"
     lappend d ".lib $lamx::env::kit_lib [lamx::env::corner $corner section]"
     lappend d ".include [dict get $net file]"
+    # bench cells (driver, holder) other than the cell itself, each included once; their supply is vddh
+    set inc {}
+    foreach h [list $drv $hold] {
+        if {[dict get $h kind] eq "cell" && [dict get $h name] ne $cell && [dict get $h name] ni $inc} {
+            lappend d ".include [dict get $h file]"; lappend inc [dict get $h name]
+        }
+    }
+    lappend d "Vddh vddh 0 $V"
     lappend d ".temp [lamx::env::corner $corner temp]"
     lappend d ".options $lamx::env::spopts"
     set save {}
@@ -94,18 +179,31 @@ proc lamx::char::deck {dir cell corner net func cps ramps {cal 0}} {
     foreach c $cps {
         set kind [dict get $c kind]
         lappend d "* copy $k: $c"
+        if {$kind eq "ref"} {
+            set up [expr {[dict get $c edge] eq "r"}]
+            lappend d "Vs_ref_$k s_ref_$k 0 [drvpwl [dict get $c edge] $V $t0 $rr]"
+            lappend d [cellline $drv Xd_ref_$k s_ref_$k n_ref_$k]
+            lappend d [format "Cref_%d n_ref_%d 0 %.6gp" $k $k [expr {[dict get $c load] + [dict get $c cx]}]]
+            lappend m ".meas tran rd_$k trig v(s_ref_$k) val=$mid td=$t0 [dir [expr {!$up}]]=1 targ v(n_ref_$k) val=$mid td=$t0 [dir $up]=1"
+            set a [expr {$up ? $lo : $hi}]; set b [expr {$up ? $hi : $lo}]
+            lappend m ".meas tran rs_$k trig v(n_ref_$k) val=$a td=$t0 [dir $up]=1 targ v(n_ref_$k) val=$b td=$t0 [dir $up]=1"
+            incr k; continue
+        }
         lappend d "Vdd_$k vdd_$k 0 $V"
         lappend save "i(Vdd_$k)"
         if {$kind eq "l"} { set vals [dict get $c state] } else { set vals [dict get $c side] }
         foreach q $ins {
             if {$kind ne "l" && $q eq [dict get $c pin]} {
-                lassign [dict get $ramps $k] rr rf
-                lappend d [format "Vs_%s_%d s_%s_%d 0 pwl(0 0 %.6g 0 %.6g %.6g %.6g %.6g %.6g 0)" \
-                    $q $k $q $k $tr [expr {$tr+$rr}] $V $tf $V [expr {$tf+$rf}]]
+                lappend d "Vs_${q}_$k s_${q}_$k 0 [drvpwl [dict get $c edge] $V $t0 $rr]"
+                lappend d [cellline $drv Xd_${q}_$k s_${q}_$k r_${q}_$k]
+                if {$kind eq "t" && [dict get $cext $k] > 0} { lappend d [format "Cx_%s_%d r_%s_%d 0 %.6g" $q $k $q $k [dict get $cext $k]] }
+                if {$kind eq "c" && [dict get $c cx] > 0} { lappend d [format "Cx_%s_%d r_%s_%d 0 %.6gp" $q $k $q $k [dict get $c cx]] }
+            } elseif {$kind ne "l" && [dict get $hold kind] eq "cell"} {
+                lappend d [holdline $hold Xh_${q}_$k [dict get $vals $q] r_${q}_$k]
             } else {
                 lappend d "Vs_${q}_$k s_${q}_$k 0 [expr {[dict get $vals $q] ? $V : 0}]"
+                lappend d "Rd_${q}_$k s_${q}_$k r_${q}_$k [expr {$kind ne "l" ? [dict get $hold R] : $R}]"
             }
-            lappend d "Rd_${q}_$k s_${q}_$k r_${q}_$k $R"
             lappend d "Vi_${q}_$k r_${q}_$k p_${q}_$k 0"
             lappend save "v(p_${q}_$k)" "i(Vi_${q}_$k)"
         }
@@ -121,54 +219,43 @@ proc lamx::char::deck {dir cell corner net func cps ramps {cal 0}} {
         foreach o $outs {
             set cl $lamx::env::side_load
             if {$kind eq "t" && $o eq [dict get $c out]} { set cl [dict get $c load] }
-            if {$kind eq "c"} { set cl $lamx::env::side_load }
+            if {$kind eq "c"} { set cl [capload $func $o [dict get $c cl]] }
             lappend d [format "Cl_%s_%d o_%s_%d 0 %.6gp" $o $k $o $k $cl]
             lappend save "v(o_${o}_$k)"
         }
         if {$kind eq "l"} {
-            lappend m ".meas tran lkv_$k avg i(Vdd_$k) from=[expr {$stop/2}] to=$stop"
-            foreach q $ins { lappend m ".meas tran lkp_${k}_$q avg i(Vi_${q}_$k) from=[expr {$stop/2}] to=$stop" }
+            lappend m ".meas tran lkv_$k avg i(Vdd_$k) from=[expr {($t0+$stop)/2}] to=$stop"
+            foreach q $ins { lappend m ".meas tran lkp_${k}_$q avg i(Vi_${q}_$k) from=[expr {($t0+$stop)/2}] to=$stop" }
+            incr k; continue
+        }
+        set p [dict get $c pin]; set pn p_${p}_$k
+        set up [expr {[dict get $c edge] eq "r"}]
+        set a [expr {$up ? $lo : $hi}]; set b [expr {$up ? $hi : $lo}]
+        lappend m ".meas tran s_$k trig v($pn) val=$a td=$t0 [dir $up]=1 targ v($pn) val=$b td=$t0 [dir $up]=1"
+        foreach q $ins { lappend m ".meas tran qp_${k}_$q integ i(Vi_${q}_$k) from=$t0 to=$stop" }
+        lappend m ".meas tran qv_$k integ i(Vdd_$k) from=$t0 to=$stop"
+        foreach o $outs { lappend m ".meas tran ve_${k}_$o find v(o_${o}_$k) at=[expr {$stop - 0.02e-9}]" }
+        if {$kind eq "c"} {
+            # driver delay, its input to the pin, matched on the references
+            lappend m ".meas tran cd_$k trig v(s_${p}_$k) val=$mid td=$t0 [dir [expr {!$up}]]=1 targ v($pn) val=$mid td=$t0 [dir $up]=1"
         } else {
-            set p [dict get $c pin]; set pn p_${p}_$k
-            lappend m ".meas tran srr_$k trig v($pn) val=$lo td=$tr rise=1 targ v($pn) val=$hi td=$tr rise=1"
-            lappend m ".meas tran sff_$k trig v($pn) val=$hi td=$tf fall=1 targ v($pn) val=$lo td=$tf fall=1"
-            foreach q $ins {
-                lappend m ".meas tran qpr_${k}_$q integ i(Vi_${q}_$k) from=$tr to=$tf"
-                lappend m ".meas tran qpf_${k}_$q integ i(Vi_${q}_$k) from=$tf to=$stop"
-            }
-            lappend m ".meas tran qvr_$k integ i(Vdd_$k) from=$tr to=$tf"
-            lappend m ".meas tran qvf_$k integ i(Vdd_$k) from=$tf to=$stop"
-            foreach o $outs {
-                lappend m ".meas tran ver_${k}_$o find v(o_${o}_$k) at=[expr {$tf - 0.02e-9}]"
-                lappend m ".meas tran vef_${k}_$o find v(o_${o}_$k) at=[expr {$stop - 0.02e-9}]"
-            }
-            if {$kind eq "t"} {
-                set on o_[dict get $c out]_$k
-                if {[dict get $c sense] eq "positive_unate"} { set a rise; set b fall } else { set a fall; set b rise }
-                lappend m ".meas tran dr_$k trig v($pn) val=$mid td=$tr rise=1 targ v($on) val=$mid td=$tr $a=1"
-                lappend m ".meas tran df_$k trig v($pn) val=$mid td=$tf fall=1 targ v($on) val=$mid td=$tf $b=1"
-                if {$a eq "rise"} {
-                    lappend m ".meas tran tr_$k trig v($on) val=$lo td=$tr rise=1 targ v($on) val=$hi td=$tr rise=1"
-                    lappend m ".meas tran tf_$k trig v($on) val=$hi td=$tf fall=1 targ v($on) val=$lo td=$tf fall=1"
-                } else {
-                    lappend m ".meas tran tr_$k trig v($on) val=$hi td=$tr fall=1 targ v($on) val=$lo td=$tr fall=1"
-                    lappend m ".meas tran tf_$k trig v($on) val=$lo td=$tf rise=1 targ v($on) val=$hi td=$tf rise=1"
-                }
-            }
+            set on o_[dict get $c out]_$k
+            set oup [expr {$up == ([dict get $c sense] eq "positive_unate")}]
+            set a [expr {$oup ? $lo : $hi}]; set b [expr {$oup ? $hi : $lo}]
+            lappend m ".meas tran d_$k trig v($pn) val=$mid td=$t0 [dir $up]=1 targ v($on) val=$mid td=$t0 [dir $oup]=1"
+            lappend m ".meas tran tt_$k trig v($on) val=$a td=$t0 [dir $oup]=1 targ v($on) val=$b td=$t0 [dir $oup]=1"
         }
         incr k
     }
     if {$cal} {
         lappend d ".tran 1p $stop 0 $lamx::env::tmax_cal"
     } else {
-        # breakpoint comb: forces time points every comb_step after each edge
+        # breakpoint comb: forces time points every comb_step after the edge
         set pw "0 0"; set v 0
-        foreach e [list $tr $tf] {
-            set n [expr {int(round($lamx::env::comb_span/$lamx::env::comb_step))}]
-            for {set i 1} {$i <= $n} {incr i} {
-                set v [expr {$v ? 0 : 1}]
-                append pw [format " %.6g %dm" [expr {$e + $i*$lamx::env::comb_step}] $v]
-            }
+        set n [expr {int(round($lamx::env::comb_span/$lamx::env::comb_step))}]
+        for {set i 1} {$i <= $n} {incr i} {
+            set v [expr {$v ? 0 : 1}]
+            append pw [format " %.6g %dm" [expr {$t0 + $i*$lamx::env::comb_step}] $v]
         }
         lappend d "Vcomb comb 0 pwl($pw)" "Rcomb comb 0 1k"
         lappend d ".tran 1p $stop 0 $lamx::env::tmax"
@@ -182,7 +269,7 @@ proc lamx::char::deck {dir cell corner net func cps ramps {cal 0}} {
 }
 
 # Run the characterisation; returns the result dict (also written to OUTDIR/result.tcl).
-# opts: slews loads func (override), netnote
+# opts: slews loads func (override)
 proc lamx::char::run {cell corner netlist outdir args} {
     set o [dict merge [dict create slews $lamx::env::slews loads $lamx::env::loads func {}] $args]
     set slews [dict get $o slews]; set loads [dict get $o loads]
@@ -191,51 +278,48 @@ proc lamx::char::run {cell corner netlist outdir args} {
     set outdir [file normalize $outdir]; file mkdir $outdir
     set net [lamx::env::prep_netlist $cell $netlist $outdir]
     set cps [copies $func $slews $loads]
+    set hold [holder $outdir]
+    set drv [benchcell $lamx::env::drive $outdir]
     set V [lamx::env::corner $corner vdd]
-    # initial ramps: linear ramp whose 20-80 % time equals the index
-    set ramps {}; set hist {}
+    set ins [dict get $func inputs]; set outs [dict get $func outputs]
+    # capacitor on the driver output of every timing copy: none at first (the driver's fastest edge)
+    set cext {}; set hist {}
     set k 0
-    foreach c $cps {
-        if {[dict get $c kind] ne "l"} {
-            set r [expr {[dict get $c slew]*1e-9/($lamx::env::slew_hi-$lamx::env::slew_lo)}]
-            dict set ramps $k [list $r $r]
-        }
-        incr k
-    }
+    foreach c $cps { if {[dict get $c kind] eq "t"} { dict set cext $k 0.0 }; incr k }
     set t_start [clock milliseconds]
     set runs 0; set ok 0
     while {$runs < $lamx::env::drv_iter} {
-        set deck [deck $outdir $cell $corner $net $func $cps $ramps [expr {$runs == 0}]]
+        set deck [deck $outdir $cell $corner $net $func $cps $cext $hold $drv [expr {$runs == 0}]]
         set res [lamx::env::meas [lamx::env::ngspice $outdir $deck]]
         incr runs
-        # check and update ramps
-        set ok 1; set worst 0.0
+        set ok 1; set worst 0.0; set floored 0
         set k 0
         foreach c $cps {
-            if {[dict get $c kind] ne "l"} {
+            if {[dict get $c kind] eq "t"} {
                 set S [expr {[dict get $c slew]*1e-9}]
-                set new {}
-                foreach e {r f} idx {0 1} nm [list srr_$k sff_$k] {
-                    if {![lamx::char::rx $res $nm]} { error "measurement $nm missing (copy $k: $c), see [file rootname $deck].out" }
-                    set s [lamx::char::r $res $nm]
-                    set r [lindex [dict get $ramps $k] $idx]
-                    set err [expr {abs($s-$S)}]
+                if {![rx $res s_$k]} { error "measurement s_$k missing (copy $k: $c), see [file rootname $deck].out" }
+                set s [r $res s_$k]; set C [dict get $cext $k]
+                set err [expr {abs($s-$S)}]
+                if {$C == 0 && $s > $S} {
+                    # no capacitor and still slower than the index: the entry is taken at the driver's fastest edge
+                    incr floored
+                } else {
                     set worst [expr {max($worst, $err/$S)}]
                     if {$err > max($lamx::env::drv_tol*$S, $lamx::env::drv_tolabs)} { set ok 0 }
-                    # secant on (ramp, pin slew) of this copy/edge
-                    if {[dict exists $hist $k$e]} {
-                        lassign [dict get $hist $k$e] r0 s0
-                        if {abs($s-$s0) > 1e-15} { set rn [expr {$r + ($S-$s)*($r-$r0)/($s-$s0)}] } else { set rn [expr {$r*$S/$s}] }
-                    } else { set rn [expr {$r*$S/$s}] }
-                    set rn [expr {min(max($rn, 0.2*$r, 1e-12), 5*$r)}]
-                    dict set hist $k$e [list $r $s]
-                    lappend new [expr {$err > 0.2*$lamx::env::drv_tol*$S ? $rn : $r}]
+                    if {$err > 0.2*$lamx::env::drv_tol*$S} {
+                        # secant on (capacitor, pin slew); first step from the driver's slope
+                        if {[dict exists $hist $k]} {
+                            lassign [dict get $hist $k] C0 s0
+                            set Cn [expr {abs($s-$s0) > 1e-15 ? $C + ($S-$s)*($C-$C0)/($s-$s0) : $C + ($S-$s)/$lamx::env::drv_slope}]
+                        } else { set Cn [expr {$C + ($S-$s)/$lamx::env::drv_slope}] }
+                        dict set hist $k [list $C $s]
+                        dict set cext $k [expr {max($Cn, 0.0)}]
+                    }
                 }
-                dict set ramps $k $new
             }
             incr k
         }
-        puts [format "  %s %s run %d: worst pin-slew error %.2f %%" $cell $corner $runs [expr {100*$worst}]]
+        puts [format "  %s %s run %d: worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest" $cell $corner $runs [expr {100*$worst}] $floored]
         # the calibration run (coarse steps) never ends the iteration
         if {$ok && $runs > 1} break
     }
@@ -245,47 +329,56 @@ proc lamx::char::run {cell corner netlist outdir args} {
     # ---- settling check ----
     set k 0
     foreach c $cps {
-        if {[dict get $c kind] ne "l"} {
-            foreach nm [dict keys $res ve?_${k}_*] {
-                set v [lamx::char::r $res $nm]
+        if {[dict get $c kind] in {t c}} {
+            foreach nm [dict keys $res ve_${k}_*] {
+                set v [r $res $nm]
                 if {min($v, $V-$v) > $lamx::env::settle*$V} {
-                    error "output not settled at the end of a window: $nm = $v V (copy $k: $c); lengthen win"
+                    error "output not settled at the end of the window: $nm = $v V (copy $k: $c); lengthen win"
                 }
             }
         }
         incr k
     }
     # ---- leakage per state ----
-    set ins [dict get $func inputs]; set outs [dict get $func outputs]
     set leak {}; set k 0
     foreach c $cps {
         if {[dict get $c kind] eq "l"} {
             set st [dict get $c state]
-            set p [expr {-$V*[lamx::char::r $res lkv_$k]}]
-            foreach q $ins { if {[dict get $st $q]} { set p [expr {$p + $V*[lamx::char::r $res lkp_${k}_$q]}] } }
+            set p [expr {-$V*[r $res lkv_$k]}]
+            foreach q $ins { if {[dict get $st $q]} { set p [expr {$p + $V*[r $res lkp_${k}_$q]}] } }
             dict set leak [when $st] $p
         }
         incr k
     }
-    proc leakof {leak st} { dict get $leak [lamx::char::when $st] }
-    # ---- pin capacitance per event (cap copies) ----
-    set capev {}; set k 0
+    # ---- pin capacitance: driver delay matched on the references; total charge / VDD kept for reports ----
+    set refs {}; set k 0
     foreach c $cps {
-        if {[dict get $c kind] eq "c"} {
-            set p [dict get $c pin]
-            dict set capev [dict get $c ev] [list [expr {[lamx::char::r $res qpr_${k}_$p]/$V}] [expr {-[lamx::char::r $res qpf_${k}_$p]/$V}]]
+        if {[dict get $c kind] eq "ref"} {
+            dict lappend refs d|[dict get $c edge]|[dict get $c cx] [list [r $res rd_$k] [expr {[dict get $c load]*1e-12}]]
+            dict lappend refs s|[dict get $c edge]|[dict get $c cx] [list [r $res rs_$k] [expr {[dict get $c load]*1e-12}]]
         }
         incr k
     }
-    set pincap {}
-    foreach q $ins { dict set pincap $q {0 0} }
+    set pincap {}; set pincharge {}; set capdetail {}
+    foreach q $ins { dict set pincap $q {r 0 f 0}; dict set pincharge $q {r 0 f 0} }
     set k 0
     foreach c $cps {
         if {[dict get $c kind] eq "c"} {
-            set p [dict get $c pin]
-            lassign [dict get $pincap $p] cr cf
-            lassign [dict get $capev [dict get $c ev]] r f
-            dict set pincap $p [list [expr {max($cr,$r)}] [expr {max($cf,$f)}]]
+            set p [dict get $c pin]; set e [dict get $c edge]
+            # the largest of the matches named in lamx::env::cap_match (delay: 50 %-50 % driver delay, slew: 20-80 % pin slew)
+            set cm 0.0
+            foreach mk $lamx::env::cap_match {
+                switch -- $mk {
+                    delay { set v [match [dict get $refs d|$e|[dict get $c cx]] [r $res cd_$k] "$cell $p edge $e delay (copy $k)"] }
+                    slew  { set v [match [dict get $refs s|$e|[dict get $c cx]] [r $res s_$k] "$cell $p edge $e slew (copy $k)"] }
+                    default { error "lamx::env::cap_match: unknown '$mk' (delay|slew)" }
+                }
+                set cm [expr {max($cm, $v)}]
+                lappend capdetail [list $p $e [dict get $c cx] [dict get $c cl] $mk [when [dict get $c side]] [expr {$v*1e12}]]
+            }
+            dict set pincap $p $e [expr {max([dict get $pincap $p $e], $cm)}]
+            set q [expr {abs([r $res qp_${k}_$p])/$V}]
+            dict set pincharge $p $e [expr {max([dict get $pincharge $p $e], $q)}]
         }
         incr k
     }
@@ -295,7 +388,7 @@ proc lamx::char::run {cell corner netlist outdir args} {
     set k 0
     foreach c $cps {
         if {[dict get $c kind] eq "t"} {
-            set p [dict get $c pin]; set side [dict get $c side]; set out [dict get $c out]
+            set p [dict get $c pin]; set side [dict get $c side]; set out [dict get $c out]; set edge [dict get $c edge]
             set key "$p|[when $side]|$out"
             if {![dict exists $arcs $key]} {
                 dict set arcs $key [dict create pin $p out $out sense [dict get $c sense] \
@@ -304,51 +397,45 @@ proc lamx::char::run {cell corner netlist outdir args} {
             set pos [expr {[dict get $c sense] eq "positive_unate"}]
             set si [dict get $c si]; set li [dict get $c li]
             set nsw [dict size [dict get $c sw]]
-            # energy of each edge
-            foreach edge {r f} {
-                set st [dict merge $side [list $p [expr {$edge eq "r"}]]]
-                set E [expr {-$V*[lamx::char::r $res qv${edge}_$k]}]
-                foreach q $ins { if {[dict get $st $q]} { set E [expr {$E + $V*[lamx::char::r $res qp${edge}_${k}_$q]}] } }
-                set E [expr {$E - [leakof $leak $st]*1e-9*$win}]
-                # switching energy of rising nets (counted by STA as net switching power)
-                set crise 0.0
-                foreach oo $outs {
-                    set fb [lamx::env::evalfn [dict get $func functions $oo] [dict merge $side [list $p [expr {$edge ne "r"}]]]]
-                    set fa [lamx::env::evalfn [dict get $func functions $oo] $st]
-                    if {$fa > $fb} {
-                        set crise [expr {$crise + 1e-12*($oo eq $out ? [dict get $c load] : $lamx::env::side_load)}]
-                    }
-                }
-                if {$edge eq "r"} { set crise [expr {$crise + [lindex [dict get $capev [dict get $c ev]] 0]*1e-12}] }
-                set Eint [expr {($E - $V*$V*$crise)/$nsw}]
-                set orise [expr {($edge eq "r") == $pos}]
-                dict set arcs $key tables [expr {$orise ? "rise_power" : "fall_power"}] $si $li [expr {$Eint*1e12}]
+            set orise [expr {($edge eq "r") == $pos}]
+            # energy of the edge: from VPWR and into every input that ends high, less leakage over the window
+            set st [dict merge $side [list $p [expr {$edge eq "r"}]]]
+            set E [expr {-$V*[r $res qv_$k]}]
+            foreach q $ins { if {[dict get $st $q]} { set E [expr {$E + $V*[r $res qp_${k}_$q]}] } }
+            set E [expr {$E - [dict get $leak [when $st]]*$win}]
+            # what STA counts as net switching energy: rising outputs' loads and a rising input's rise_capacitance
+            set crise 0.0
+            foreach oo $outs {
+                set fb [lamx::env::evalfn [dict get $func functions $oo] [dict merge $side [list $p [expr {$edge ne "r"}]]]]
+                set fa [lamx::env::evalfn [dict get $func functions $oo] $st]
+                if {$fa > $fb} { set crise [expr {$crise + 1e-12*($oo eq $out ? [dict get $c load] : $lamx::env::side_load)}] }
             }
+            if {$edge eq "r"} { set crise [expr {$crise + [dict get $pincap $p r]}] }
+            set Eint [expr {($E - $V*$V*$crise)/$nsw}]
+            dict set arcs $key tables [expr {$orise ? "rise_power" : "fall_power"}] $si $li [expr {$Eint*1e12}]
+            # total energy of the event (pJ, all outputs, nothing subtracted): for reports only
+            dict set arcs $key tables [expr {$orise ? "rise_energy_total" : "fall_energy_total"}] $si $li [expr {$E*1e12}]
             # timing (ns)
-            if {$pos} {
-                set cr [lamx::char::r $res dr_$k]; set cf [lamx::char::r $res df_$k]
-                set trr [lamx::char::r $res tr_$k]; set tff [lamx::char::r $res tf_$k]
-            } else {
-                set cr [lamx::char::r $res df_$k]; set cf [lamx::char::r $res dr_$k]
-                set trr [lamx::char::r $res tf_$k]; set tff [lamx::char::r $res tr_$k]
-            }
-            foreach t {cell_rise cell_fall rise_transition fall_transition} v [list $cr $cf $trr $tff] {
-                dict set arcs $key tables $t $si $li [expr {$v*1e9}]
-            }
+            dict set arcs $key tables [expr {$orise ? "cell_rise" : "cell_fall"}] $si $li [expr {[r $res d_$k]*1e9}]
+            dict set arcs $key tables [expr {$orise ? "rise_transition" : "fall_transition"}] $si $li [expr {[r $res tt_$k]*1e9}]
+            # the pin slew reached and the driver-output capacitor (reports; the slew differs from the index where floored)
+            dict set arcs $key tables [expr {$edge eq "r" ? "pin_slew_rise" : "pin_slew_fall"}] $si $li [expr {[r $res s_$k]*1e9}]
         }
         incr k
     }
     # leakage in nW, capacitances in pF
     set leaknw {}
     dict for {w p} $leak { dict set leaknw $w [expr {$p*1e9}] }
-    set capd {}
-    dict for {q rf} $pincap { dict set capd $q [list [expr {[lindex $rf 0]*1e12}] [expr {[lindex $rf 1]*1e12}]] }
+    set capd {}; set chgd {}
+    dict for {q rf} $pincap { dict set capd $q [list [expr {[dict get $rf r]*1e12}] [expr {[dict get $rf f]*1e12}]] }
+    dict for {q rf} $pincharge { dict set chgd $q [list [expr {[dict get $rf r]*1e12}] [expr {[dict get $rf f]*1e12}]] }
     set ntr 0; foreach c $cps { if {[dict get $c kind] eq "t"} { incr ntr } }
     set result [dict create cell $cell corner $corner netlist [file normalize $netlist] \
         netnotes [dict get $net notes] inputs $ins outputs $outs functions [dict get $func functions] \
-        slews $slews loads $loads arcs [dict values $arcs] leakage $leaknw pincap $capd \
+        slews $slews loads $loads arcs [dict values $arcs] leakage $leaknw pincap $capd pincharge $chgd pincap_detail $capdetail floored $floored \
         runs $runs copies [llength $cps] timing_points $ntr sim_seconds $t_sim \
-        worst_slew_err $worst vdd $V]
+        worst_slew_err $worst vdd $V hold $lamx::env::hold pincap_load $lamx::env::pincap_load drive $lamx::env::drive cap_extra $lamx::env::cap_extra cap_match $lamx::env::cap_match \
+        drv_slew $lamx::env::drv_slew max_capacitance [concat {*}[lmap o $outs {list $o [lamx::env::max_cap $func $o]}]]]
     set fh [open [file join $outdir result.tcl] w]
     puts $fh "# lamx_char result: $cell $corner ([clock format [clock seconds] -gmt 1])"
     puts $fh [list set result $result]
@@ -362,6 +449,6 @@ if {[info exists argv0] && [file tail $argv0] eq "lamx_char.tcl"} {
     if {[catch {lamx::char::run $cell $corner $netlist $outdir} r]} {
         puts stderr "lamx_char FAIL $cell $corner: $r"; exit 1
     }
-    puts [format "lamx_char DONE %s %s: %d copies (%d timing points), %d ngspice run(s), %.1f s, worst pin-slew error %.2f %%" \
-        $cell $corner [dict get $r copies] [dict get $r timing_points] [dict get $r runs] [dict get $r sim_seconds] [expr {100*[dict get $r worst_slew_err]}]]
+    puts [format "lamx_char DONE %s %s: %d copies (%d timing points), %d ngspice run(s), %.1f s, worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest" \
+        $cell $corner [dict get $r copies] [dict get $r timing_points] [dict get $r runs] [dict get $r sim_seconds] [expr {100*[dict get $r worst_slew_err]}] [dict get $r floored]]
 }

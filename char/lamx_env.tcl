@@ -12,27 +12,56 @@ namespace eval lamx::env {
         ss {section ss temp 100 vdd 1.60 libname lamx__ss_100C_1v60 opcond ss_100C_1v60}
     }
 
-    # ---- input driver (Thevenin): ideal linear ramp -> series resistance -> cell pin ----------
-    # The ramp duration of every edge is iterated until the 20-80 % time measured AT THE CELL
-    # PIN equals the table index (tolerance drv_tol); static side inputs use the same R to a
-    # DC source.  400 ohm is about the effective output resistance of an x8 CMOS inverter in
-    # this process; it is strong enough to reach the smallest slew index at the largest load
-    # at ss while still showing the loading of pass-transistor inputs.
+    # ---- switching input: driven by a real cell of the library -------------------------------
+    # ideal linear ramp (20-80 % time drv_slew) -> the driver cell (the weakest inverter of the library,
+    # its own extracted netlist) -> the cell pin, with a capacitor on the driver's output standing for the
+    # rest of the net's fanout.  The capacitor of every table point is iterated until the 20-80 % time
+    # measured AT THE CELL PIN equals the slew index (tolerance drv_tol).  A pass-transistor input
+    # (XOR-XNOR A, B) passes charge on to the outputs, so its delay depends on what drives it: a stiff
+    # source makes those arcs optimistic on real paths.  Where the pin edge is slower than the index even
+    # with no capacitor, the entry is taken there (the fastest edge this driver gives; a faster pin edge
+    # needs a stronger driver, which also makes the cell faster, so the entry errs on the slow side).
+    variable drive     lamx__inv_1
+    variable drv_slew  0.03      ;# ns, 20-80 % time of the ideal ramp into the driver
+    variable drv_slope 8e3       ;# s/F, first guess of the pin slew's growth with the capacitor (iteration start)
+    # r_drv: the Thevenin resistance of the function/full-swing bench (simcheck) and of leakage copies
     variable r_drv     400.0
+    # ---- static (side) inputs: held by the output of the weakest driver of the library ----------
+    # {cell C}: library inverter C (its extracted netlist) with its input tied to the opposite rail
+    # drives the pin; {r R}: a DC source through R ohm.  Pass-transistor inputs (XOR-XNOR A, B) feed
+    # the outputs from the held input, so a stiff holder would make those arcs optimistic.
+    variable hold      {cell lamx__inv_1}
     variable drv_tol   0.01      ;# relative pin-slew tolerance after iteration
     variable drv_tolabs 0.2e-12  ;# or absolute (s), whichever larger
-    variable drv_iter  4         ;# max ngspice runs of the slew iteration (a count)
+    variable drv_iter  5         ;# max ngspice runs of the slew iteration (a count)
 
     # ---- table indices (Liberty units: ns, pF) --------------------------------------------
     variable slews {0.03 0.1 0.3 1.0}
     variable loads {0.0005 0.003 0.012 0.05}
     variable side_load 0.003     ;# pF on every output that is not the measured one
-    variable cap_slew  0.1       ;# ns, pin slew of the pin-capacitance measurement
+    # pin capacitance = the capacitance that gives the driver the same delay: the driver (as above, no
+    # extra capacitor) drives the pin (every output at pincap_load, side inputs held) and, in the same deck,
+    # each reference capacitor of cap_refs; its 50 %-50 % delay is matched by linear interpolation between
+    # references (and its pin slew, see cap_match), per edge; worst case.  This is the load STA needs for the driver's delay and slew;
+    # a pass-transistor input's total charge is larger (part flows later, through the pass devices to the
+    # outputs) and is reported in the datasheet, not used by STA.
+    # cap_extra: capacitors (pF) on the driver's output during the match (0: the driver alone, a net of one
+    # fanout; more values widen the worst case to slower pin edges); cap_match: what is matched, the largest
+    # wins -- delay (50 %-50 % driver delay) and slew (20-80 % at the pin): STA takes both the driver's delay
+    # and its slew from the one pin capacitance, so the larger errs on the slow side for the other
+    variable cap_extra {0}
+    variable cap_match {delay slew}
+    variable cap_refs  {0.0002 0.0005 0.001 0.002 0.003 0.005 0.0075 0.01 0.015 0.02 0.03 0.045 0.065 0.1}
+    # outputs' load during the pin-capacitance measurement, each of: min_load (the smallest load index: the
+    # output swings during the input edge, so a gate's Miller capacitance counts fully) and max_capacitance
+    # (each output at its own declared max_capacitance: a pass-transistor input passes more charge on to a
+    # larger load); the largest result is taken
+    variable pincap_load {min_load max_capacitance}
     # thresholds
     variable slew_lo 0.2
     variable slew_hi 0.8
     variable dly_th  0.5
-    # transient windows: first edge at t0, second edge at t0+win, stop at t0+2*win (s)
+    # transient window: every copy has one edge at t0; stop at t0+win (s)
     variable t0  0.2e-9
     variable win {tt 4.5e-9 ss 6e-9}
     # time-step control (measured against a 1 ps reference on a subset of xorxnor2 points:
@@ -62,12 +91,48 @@ proc lamx::env::read_func {cell} {
     $i eval [read [set fh [open $f]]]; close $fh
     set pins [$i eval {set pins}]
     set functions [$i eval {set functions}]
+    set maxcap [expr {[$i eval {info exists max_capacitance}] ? [$i eval {set max_capacitance}] : {}}]
+    set maxtr [expr {[$i eval {info exists max_transition}] ? [$i eval {set max_transition}] : {}}]
     interp delete $i
     set ins {}; set outs {}
     foreach {n d} $pins {
         switch $d { input {lappend ins $n} output {lappend outs $n} default {error "pin dir $d"} }
     }
-    dict create inputs $ins outputs $outs functions $functions
+    foreach {o c} $maxcap {
+        if {$o ni $outs} { error "$f: max_capacitance names $o, not an output" }
+        if {![string is double -strict $c] || $c <= 0} { error "$f: max_capacitance of $o is not a positive number (pF)" }
+    }
+    foreach {p t} $maxtr {
+        if {$p ni $ins} { error "$f: max_transition names $p, not an input" }
+        if {![string is double -strict $t] || $t <= 0} { error "$f: max_transition of $p is not a positive number (ns)" }
+    }
+    dict create inputs $ins outputs $outs functions $functions max_capacitance $maxcap max_transition $maxtr
+}
+# declared max_transition (ns) of input p of a read_func dict: the cell's own value, else the largest slew index
+proc lamx::env::max_tr {func p} {
+    variable slews
+    if {[dict exists $func max_transition $p]} { return [dict get $func max_transition $p] }
+    return [lindex $slews end]
+}
+# declared max_capacitance (pF) of output o of a read_func dict: the cell's own value, else the largest load index
+proc lamx::env::max_cap {func o} {
+    variable loads
+    if {[dict exists $func max_capacitance $o]} { return [dict get $func max_capacitance $o] }
+    return [lindex $loads end]
+}
+# the side-input holder in words (reports)
+proc lamx::env::hold_words {{drive 0}} {
+    variable hold
+    if {$drive} { return "the output of $lamx::env::drive" }
+    lassign $hold k v
+    expr {$k eq "cell" ? "the output of $v" : "$v ohm to a rail"}
+}
+# the netlist a cell is characterised from (as char/netlist.sh): extracted when it exists, else the schematic
+proc lamx::env::netlist_of {cell} {
+    variable root
+    set ext [file join $root build $cell ext $cell.spice]
+    if {(![info exists ::env(LAMX_NETLIST)] || $::env(LAMX_NETLIST) ne "schematic") && [file exists $ext]} { return $ext }
+    return [file join $root cells $cell $cell.spice]
 }
 
 # Liberty boolean expression -> Tcl expr (operands replaced by values from dict vals)

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # selftest.sh -- every char check must fail on a damaged input (and pass on the good one).
 # Needs build/lib/*.lib and lamx.v (make liberty verilog); arccheck uses the netlists they were made from.
-# Work folder: $SELFTEST_DIR (default build/char_selftest).  3 ngspice runs (arccheck once for the good
-# and the scaled Liberty, simcheck once for both damaged netlists, the char iteration limit); ~20 s.
+# Work folder: $SELFTEST_DIR (default build/char_selftest).  5 ngspice runs (arccheck: 2 for the good and
+# the scaled Liberty, 1 for its run limit; simcheck once for both damaged netlists; the char iteration limit).
 # The limit cases (just past / just inside every tolerance) are in tests/t14, t21 and t22.
 set -uo pipefail
 source "$(dirname "$0")/../scripts/kit.sh"
@@ -33,6 +33,33 @@ XN=$(lamx_netlist lamx__xorxnor2_1)
 expect pass arccheck_good     tclsh $C/arccheck.tcl -dir "$D/arc" -save "$D/arc.sim" lamx__xorxnor2_1 tt "$XN" "$TT"
 expect fail arccheck_scaled   tclsh $C/arccheck.tcl -load "$D/arc.sim" "$D/slow.lib"
 expect pass arccheck_arcs     tclsh $C/arccheck.tcl -plan "$TT"
+expect pass arccheck_load     tclsh $C/arccheck.tcl -load "$D/arc.sim" "$TT"
+# arccheck refuses a bench it does not simulate (another drive or hold kind, no @bench lines) and a Liberty
+# whose bench differs from the simulated one (driver input slew, other-output load); each copy must differ
+benchcopy() { # benchcopy NAME SED-SCRIPT|-none: a copy of $TT with its @bench lines edited
+  if [ "$2" = -none ]; then grep -v '^   @bench ' "$TT" > "$D/bench_$1.lib"; else sed -E "$2" "$TT" > "$D/bench_$1.lib"; fi
+  cmp -s "$TT" "$D/bench_$1.lib" && { echo "BAD  bench_$1: the copy equals the Liberty"; bad=1; }
+}
+benchcopy ramp  's/^(   @bench drive = ).*/\1ramp_r 400/'
+benchcopy holdr 's/^(   @bench hold = ).*/\1r 400/'
+benchcopy none  -none
+benchcopy slew  's/^(   @bench drive = cell_cext .* input_slew_ns [0-9.]+)$/\19/'
+benchcopy load  's/^(   @bench other_load_pf = [0-9.]+)$/\19/'
+why() { # why NAME PATTERN: the failure of case NAME must be for the reason PATTERN (grep -E)
+  grep -qE "$2" "$D/$1.out" || { echo "BAD  $1: failed, but not for: $2"; bad=1; }
+}
+for n in ramp holdr none slew load; do expect fail arccheck_bench_$n tclsh $C/arccheck.tcl -load "$D/arc.sim" "$D/bench_$n.lib"; done
+for n in ramp holdr none; do why arccheck_bench_$n "supports only|no '@bench"; done
+for n in slew load; do why arccheck_bench_$n "declares another bench"; done
+# arccheck's run count: with 1 run (the broad one) no fine run brackets the index -> must fail (the good case: <= 3)
+cat > "$D/arcruns1.tcl" <<TCL
+source $C/arccheck.tcl
+set lamx::arcchk::maxruns 1
+if {[catch {lamx::arcchk::main [list -dir $D/arc_runs1 lamx__xorxnor2_1 tt $XN $TT]} m]} { puts "FAIL: \$m"; exit 1 }
+exit \$m
+TCL
+expect fail arccheck_run_limit tclsh "$D/arcruns1.tcl"
+why arccheck_run_limit "within 1 ngspice runs"
 # simcheck: XOR-side restorer N3 removed (weak 0 through pfets), and XOR/XNOR swapped; one deck for both
 X=$LAMX_ROOT/cells/lamx__xorxnor2_1/lamx__xorxnor2_1.spice
 grep -v '^XN3 ' "$X" > "$D/xor_noN3.spice"

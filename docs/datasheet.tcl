@@ -46,17 +46,19 @@ proc lamx::ds::inputs {cell} {
 proc lamx::ds::schematic {cell f} {
     set t [slurp $f]
     regsub -all {\n\+} $t { } t
-    set devs {}; set sub {}
+    set devs {}; set sub {}; set diff {}
     foreach l [split $t \n] {
         set l [string trim $l]
         if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $l -> p]} { set sub $p }
         if {[regexp -nocase {^[xm](\S+)\s.*\s(sky130_fd_pr__\S*(nfet|pfet)\S*)\s} "$l " -> n model ty]} {
             lappend devs [list $n [string tolower $ty] [lamx::env::devparam $l w] [lamx::env::devparam $l l]]
+            # nets on a source or drain (device line: name drain gate source body model ...)
+            lappend diff [lindex $l 1] [lindex $l 3]
         }
     }
     if {$sub eq ""} { error "$cell: no .subckt $cell in [rel $f]" }
     if {![llength $devs]} { error "$cell: no transistors in [rel $f]" }
-    dict create devs $devs pins $sub
+    dict create devs $devs pins $sub diff [lsort -unique $diff]
 }
 
 # ---- simcheck.txt -> dict {n npass nfail minhi maxlo} ----
@@ -238,6 +240,26 @@ proc lamx::ds::page {cell} {
     lappend P "|[string repeat ---| [expr {[llength $states]+1}]]"
     foreach o $outs { lappend P "| $o | [join [lmap d $states { lamx::env::evalfn [dict get $fns $o] $d }] { | }] |" }
     lappend P ""
+    # --- how to drive the inputs ---
+    set dins [lmap i $ins { if {$i ni [dict get $sch diff]} continue; set i }]
+    lappend P "## Driving the inputs"
+    lappend P ""
+    if {[llength $dins]} {
+        lassign $lamx::env::hold hk hv
+        set mc [join [lmap o $outs { format "%s %g fF" $o [expr {1000*[lamx::env::max_cap $func $o]}] }] {, }]
+        lappend P "[join $dins {, }] feed diffusions (pass transistors): the driver of such an input also charges and\
+            discharges the outputs through the pass devices, so it sees a load that grows with the output load.\
+            Drive [expr {[llength $dins] > 1 ? "them" : "it"}] from a restoring cell output (a CMOS inverter or buffer, at least\
+            [expr {$hk eq "cell" ? $hv : "the bench holder"}]), never from another pass-transistor output, a\
+            tri-state bus or a primary input without a buffer. The Liberty is made for this: every arc was\
+            characterised with the input driven by [lamx::env::hold_words 1] and the other inputs held by\
+            [lamx::env::hold_words], the pin capacitance is the worst case for that driver over output loads up to\
+            max_capacitance ($mc), and max_capacitance is limited to where STA on chains of our own cells stays\
+            near SPICE (signoff/chains; docs/liberty_model.md; the cases that do not are rows of UNMET.md)."
+    } else {
+        lappend P "Every input drives transistor gates only; any library output may drive it."
+    }
+    lappend P ""
     # --- size and transistors ---
     set w [string trim [slurp [dict get $F width]]]
     if {![string is double -strict $w]} { error "$cell: bad width '$w' in [rel [dict get $F width]]" }
@@ -292,6 +314,11 @@ proc lamx::ds::page {cell} {
     lappend P "## Delay and internal energy (Liberty)"
     lappend P ""
     lappend P "Pin slew [format %g [expr {$slew*$tps}]] ps; each entry at loads $lds.  Delay in ps (50 %-50 %), internal energy per output transition in fJ."
+    lappend P ""
+    lappend P "Energy definition (as in the Liberty header): an internal_power entry is the energy drawn in simulation minus\
+        what STA counts as net switching energy, VDD²·C_pin of a rising input net (C_pin = the pin's rise_capacitance) and\
+        VDD²·C_load of each rising output net, minus leakage over the window, divided by the number of outputs that\
+        switch. So internal + STA's switching energy = the simulated energy; an entry for a rising input can be negative."
     lappend P ""
     lappend P "| arc | [join [lmap k $K { format {%s rise | %s fall} $k $k }] { | }] | [join [lmap k $K { format {%s E rise | %s E fall} $k $k }] { | }] |"
     lappend P "|[string repeat ---| [expr {1 + 4*[llength $K]}]]"

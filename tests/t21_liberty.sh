@@ -1,11 +1,13 @@
 #!/usr/bin/env bash
 # t21 Liberty: OpenSTA reads each file with no error or warning; every committed figure lies within 1 %
-# (or 0.5 ps) of the regenerated one; one arc per cell re-simulated by a separate bench lies within 5 % or
-# 2 ps of its delay and transition tables at every corner. Damaged copies (a delay halved, ...) are caught
-# (char/selftest.sh). Limit cases on every logic cell and corner (build/lib/lamx__*.lib): libcompare on a
-# large and a small time entry, a capacitance, a power and a leakage number moved to 1.2x / 0.8x its
-# tolerance (both signs); arccheck with the arc's delay and transition set 1.1x / 0.9x the limit away from
-# the simulated value (one simulation per corner compared with every copy).
+# (or 0.5 ps) of the regenerated one; one arc per cell re-simulated by arccheck's own deck of the bench the
+# Liberty's @bench lines declare (driver cell + pin capacitor, holder cell; <= 3 ngspice runs per corner)
+# lies within 5 % or 2 ps of its delay and transition tables at every corner. Damaged copies (a delay
+# halved, another bench, ...) are caught (char/selftest.sh). Limit cases on every logic cell and corner
+# (build/lib/lamx__*.lib): libcompare on a large and a small time entry, a capacitance, a power and a
+# leakage number moved to 1.2x / 0.8x its tolerance (both signs); arccheck with the arc's delay and
+# transition set 1.1x / 0.9x the limit away from the simulated value (one simulation per corner compared
+# with every copy).
 . "$(dirname "$0")/lib.sh"
 T=$root/build/tests/t21_liberty; rm -rf "$T"; mkdir -p "$T"
 make -s liberty verilog

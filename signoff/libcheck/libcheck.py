@@ -1,0 +1,604 @@
+#!/usr/bin/env python3
+"""libcheck.py LIBERTY [--cells C ...] [--out DIR] [--jobs N] [--step-scale S] [--report FILE]
+
+Independent Liberty checker (see README.md): re-simulates sampled table points, pin capacitances,
+leakage and logic of every logic cell with its own decks and compares them with the Liberty.
+Exit 0 = every check passed, 1 = a check failed, 2 = usage / input / tool error, 3 = nokit.
+"""
+import argparse
+import itertools
+import json
+import os
+import sys
+import time
+
+import lc_bench
+import lc_liberty as L
+import lc_model as M
+import lc_sim as S
+
+REL_TOL = 0.02                       # 2 % of the simulated value ...
+FLOOR = {"time": 0.5e-12,            # ... or these absolute floors, whichever is larger (s)
+         "cap": 0.05e-15,            # F
+         "energy": 0.1e-15,          # J
+         "leak": 2e-12}              # W (2 pW: ngspice gmin 1e-12 S across a 1.8 V junction)
+SHOW = {"time": (1e-12, "ps"), "cap": (1e-15, "fF"), "energy": (1e-15, "fJ"), "leak": (1e-9, "nW")}
+LEVEL_TOL = 0.10                     # DC logic level: within 10 % of VDD of the expected rail
+IDENT_TOL = 1e-5                     # capacitance = max(rise, fall): equal to print precision
+AVG_TOL = 1e-4                       # cell_leakage_power = average of leakage_power: equal to print precision
+
+
+class Report:
+    """Every check as a row; PASS/FAIL; summary per entry type."""
+
+    def __init__(self):
+        self.rows = []
+
+    def add(self, ident, etype, ok, text, lib=None, sim=None, quantity=None):
+        row = {"id": ident, "type": etype, "ok": bool(ok), "text": text}
+        if lib is not None and sim is not None and quantity:
+            row.update({"lib": lib, "sim": sim, "q": quantity,
+                        "pct": 100.0 * (lib - sim) / abs(sim) if sim else None})
+        self.rows.append(row)
+
+    def compare(self, ident, etype, quantity, lib, sim, note=""):
+        """Lib vs sim (SI) within max(2 %, floor)."""
+        lim = max(REL_TOL * abs(sim), FLOOR[quantity])
+        ok = abs(lib - sim) <= lim
+        f, u = SHOW[quantity]
+        pct = f"{100.0 * (lib - sim) / abs(sim):+.2f} %" if sim else "n/a"
+        txt = (f"lib {lib / f:.5g} {u} sim {sim / f:.5g} {u} diff {(lib - sim) / f:+.4g} {u} ({pct}); "
+               f"limit {lim / f:.3g} {u}" + (f"; {note}" if note else ""))
+        self.add(ident, etype, ok, txt, lib, sim, quantity)
+        return ok
+
+    def failed(self):
+        return [r for r in self.rows if not r["ok"]]
+
+
+def parse_args(argv):
+    ap = argparse.ArgumentParser(prog="libcheck.sh", description="independent Liberty checker")
+    ap.add_argument("liberty")
+    ap.add_argument("--cells", nargs="+", default=None, help="check only these cells")
+    ap.add_argument("--out", default=None, help="run folder (default $LAMX_ROOT/build/libcheck)")
+    ap.add_argument("--jobs", type=int, default=2, help="parallel ngspice runs (default 2)")
+    ap.add_argument("--step-scale", type=float, default=1.0, help="time-step factor (accuracy study: 0.25)")
+    ap.add_argument("--report", default=None, help="JSON report file (default OUT/report_<liberty>.json)")
+    ap.add_argument("--quiet", action="store_true", help="print only failures and the summary")
+    return ap.parse_args(argv)
+
+
+# ---------------------------------------------------------------- static checks
+def check_units(lib, bench, units, rep):
+    """Units declared; the Liberty's voltage and temperature agree with the bench."""
+    for name in ("time_unit", "capacitive_load_unit", "leakage_power_unit", "voltage_unit"):
+        rep.add(f"library/{name}", "units", name not in units.missing,
+                f"{name} declared" if name not in units.missing else f"{name} missing or unreadable")
+    if units.volt:
+        nv = lib.attr("nom_voltage")
+        v = L.num(nv, "nom_voltage") * units.volt if nv else None
+        rep.add("library/nom_voltage", "bench", v is not None and abs(v - bench.vdd) <= 1e-6 * bench.vdd,
+                f"nom_voltage {nv} x voltage_unit = {v} V vs @bench vdd_v {bench.vdd} V")
+        for vm in lib.attrs("voltage_map"):
+            if len(vm.values) == 2:
+                val = L.num(vm.values[1], "voltage_map") * units.volt
+                want = bench.vdd if vm.values[0] in ("VPWR", "VPB") else 0.0 if vm.values[0] in ("VGND", "VNB") else None
+                if want is not None:
+                    rep.add(f"library/voltage_map/{vm.values[0]}", "bench", abs(val - want) <= 1e-6 * max(want, 1),
+                            f"voltage_map {vm.values[0]} = {val:g} V vs bench {want:g} V")
+    nt = lib.attr("nom_temperature")
+    rep.add("library/nom_temperature", "bench", nt is not None and abs(L.num(nt) - bench.temp_c) < 1e-9,
+            f"nom_temperature {nt} vs @bench temp_c {bench.temp_c:g}")
+
+
+def check_limits(cell, model, rep, lib):
+    """max_capacitance <= largest load index; in-range transitions <= the output's max_transition."""
+    dflt_tr = lib.attr("default_max_transition")
+    for o in cell.outs:
+        pin = cell.pin[o]
+        tabs = [(lbl, t) for (lbl, kind), t in cell.tables.items() if lbl.startswith(o + "/")]
+        if not tabs:
+            continue
+        mc = pin.attr("max_capacitance")
+        mc_si = L.num(mc) * model.units.cap if mc is not None else float("inf")
+        top = min(max(t.loads) for _, t in tabs)
+        rep.add(f"{cell.name}/{o}/max_capacitance", "max_capacitance", mc_si <= top * (1 + 1e-9),
+                f"max_capacitance {mc_si * 1e15:.6g} fF vs largest load index {top * 1e15:.6g} fF")
+        mt = pin.attr("max_transition", dflt_tr)
+        mt_si = L.num(mt) * model.units.time if mt is not None else float("inf")
+        worst, where = 0.0, ""
+        for lbl, t in tabs:
+            if t.name not in ("rise_transition", "fall_transition"):
+                continue
+            rel = lbl.split("[", 1)[1].split("|")[0].rstrip("]")
+            rp = cell.pin.get(rel)
+            it = rp.attr("max_transition", dflt_tr) if rp is not None else dflt_tr
+            it_si = L.num(it) * model.units.time if it is not None else float("inf")
+            for i, s in enumerate(t.slews):
+                for j, c in enumerate(t.loads):
+                    if s <= it_si * (1 + 1e-9) and c <= mc_si * (1 + 1e-9) and t.vals[i][j] > worst:
+                        worst, where = t.vals[i][j], f"{lbl} {t.name}[{i},{j}]"
+        rep.add(f"{cell.name}/{o}/max_transition", "max_transition", worst <= mt_si * (1 + 1e-9),
+                f"largest in-range transition {worst * 1e9:.6g} ns ({where}) vs max_transition {mt_si * 1e9:.6g} ns")
+
+
+def check_static_arcs(cell, rep):
+    """related_pin is an input, `when` names side inputs only and can be true, timing_type supported."""
+    for p in cell.problems:
+        rep.add(f"{cell.name}/cell", "arc_static", False, p)
+    for a in cell.arcs:
+        probs = list(a.problems)
+        if a.kind == "timing" and a.ttype != "combinational":
+            probs.append(f"timing_type {a.ttype} not supported by the checker")
+        if not a.problems and not a.side_states(cell.ins):
+            probs.append(f"when {a.when!r} is never true")
+        rep.add(f"{cell.name}/{a.label}/static", "arc_static", not probs,
+                "; ".join(probs) or "related_pin is an input, when names side inputs only")
+
+
+# ---------------------------------------------------------------- planning
+def plan(cell, bench, model):
+    """Points to simulate for one cell: pin capacitance per input and side state, sampled table points."""
+    pts = {}
+    for p in cell.ins:
+        for st in _states([q for q in cell.ins if q != p]):
+            for _, pt in _pincap_points(cell, p, st, bench, model):
+                pts[pt.ident()] = pt
+    for pt in ref_points(bench):
+        pts[pt.ident()] = pt
+    for a in cell.arcs:
+        if a.problems:
+            continue
+        for tname in (M.TIMING_TABLES if a.kind == "timing" else M.POWER_TABLES):
+            t = cell.tables.get((a.label, tname))
+            if t is None:
+                continue
+            for (i, j) in t.sample_points():
+                for st in a.side_states(cell.ins):
+                    pt = _table_point(cell, a, st, t, i, j, bench)
+                    pts[pt.ident()] = pt
+    return pts
+
+
+def _states(pins):
+    return [dict(zip(pins, v)) for v in itertools.product((0, 1), repeat=len(pins))]
+
+
+REF = "ref"      # pseudo cell of the pin-capacitance reference copies (driver into a capacitor)
+
+
+def ref_points(bench, extra=None):
+    """Reference copies of the match pin capacitance: the driver, with each extra capacitor (or only
+    `extra`) on its output, into each reference capacitor."""
+    xs = bench.pincap_extras if extra is None else [extra]
+    return [S.Point(REF, "in", {}, bench.pincap_slew, {"in": c}, "ref", cext=x) for x in xs
+            for c in bench.pincap_refs]
+
+
+def _pincap_points(cell, p, st, bench, model):
+    """[((load kind, extra capacitor F), point)]: the copies whose driver delay / pin slew give p's
+    capacitance in side state st, one per @bench pincap load kind and extra capacitor."""
+    out = []
+    for lk in bench.pincap_loads:
+        loads = {o: _pincap_load(cell, o, lk, model) for o in cell.outs}
+        for x in bench.pincap_extras:
+            out.append(((lk, x), S.Point(cell.name, p, st, bench.pincap_slew, loads, "capm", cext=x)))
+    return out
+
+
+def _pincap_load(cell, o, kind, model):
+    """Load (F) on output o in a pin-capacitance copy: min_load = the smallest load index of o's tables;
+    max_capacitance = o's declared max_capacitance."""
+    if kind == "min_load":
+        tabs = [t for (lbl, _), t in cell.tables.items() if lbl.startswith(o + "/")]
+        if not tabs:
+            raise L.LibError(f"{cell.name}/{o}: @bench pincap load min_load but the output has no table")
+        return min(min(t.loads) for t in tabs)
+    mc = cell.pin[o].attr("max_capacitance")
+    if mc is None:
+        raise L.LibError(f"{cell.name}/{o}: @bench pincap load max_capacitance but the pin has none")
+    return L.num(mc, "max_capacitance") * model.units.cap
+
+
+def _table_point(cell, arc, st, t, i, j, bench):
+    loads = {o: (t.loads[j] if o == arc.out else bench.other_load) for o in cell.outs}
+    return S.Point(cell.name, arc.related, st, t.slews[i], loads, "t")
+
+
+# ---------------------------------------------------------------- evaluation
+class CellEval:
+    """Simulation results of one cell turned into Liberty quantities."""
+
+    def __init__(self, cell, bench, res, dc):
+        self.cell, self.bench, self.res, self.dc = cell, bench, res, dc
+        self.pincap = {}
+
+    def leak(self, vec):
+        for v, d in zip(self.cell.vectors(), self.dc):
+            if v == vec:
+                return d["power"]
+        raise KeyError(vec)
+
+
+def eval_dc(cev, rep):
+    """Function at every input vector (DC, sources through 400 ohm) and leakage per when state."""
+    cell, vdd = cev.cell, cev.bench.vdd
+    for vec, d in zip(cell.vectors(), cev.dc):
+        vs = "".join(f"{p}={vec[p]}" for p in cell.ins)
+        for o in cell.outs:
+            f = cell.func.get(o)
+            if f is None:
+                continue
+            want = f.eval(vec)
+            v = d["out"][o]
+            ok = (v >= (1 - LEVEL_TOL) * vdd) if want else (v <= LEVEL_TOL * vdd)
+            rep.add(f"{cell.name}/{o}/function[{vs}]", "function", ok,
+                    f"function {f.text} = {want}, DC output {v:.4f} V (VDD {vdd:g} V)")
+
+
+def eval_leakage(cev, model, rep):
+    cell = cev.cell
+    groups = cell.grp.groups("leakage_power")
+    vecs = cell.vectors()
+    cover = [0] * len(vecs)
+    lib_sum, n_lib = 0.0, 0
+    for g in groups:
+        w = g.attr("when")
+        expr = L.Expr(w) if w else None
+        sel = [k for k, v in enumerate(vecs) if expr is None or expr.eval(v)]
+        for k in sel:
+            cover[k] += 1
+        val = L.num(g.attr("value"), "leakage_power value") * model.units.leak
+        if not sel:
+            rep.add(f"{cell.name}/leakage_power[{w}]", "leakage_power", False, f"when {w!r} is never true")
+            continue
+        sim = sum(cev.dc[k]["power"] for k in sel) / len(sel)
+        rep.compare(f"{cell.name}/leakage_power[{w}]", "leakage_power", "leak", val, sim)
+        lib_sum += val * len(sel)
+        n_lib += len(sel)
+    if groups:
+        ok = all(c == 1 for c in cover)
+        rep.add(f"{cell.name}/leakage_power/cover", "leakage_cover", ok,
+                "leakage_power when states cover every input vector once" if ok else
+                f"leakage_power when states cover the vectors {cover} times (each must be 1)")
+    clp = cell.grp.attr("cell_leakage_power")
+    if clp is None:
+        rep.add(f"{cell.name}/cell_leakage_power", "cell_leakage_power", False, "cell_leakage_power missing")
+        return
+    clp_si = L.num(clp) * model.units.leak
+    sim_avg = sum(d["power"] for d in cev.dc) / len(cev.dc)
+    rep.compare(f"{cell.name}/cell_leakage_power", "cell_leakage_power", "leak", clp_si, sim_avg,
+                "simulated average over all input vectors")
+    if n_lib:
+        avg = lib_sum / n_lib
+        ok = abs(clp_si - avg) <= AVG_TOL * abs(avg) + 1e-30
+        rep.add(f"{cell.name}/cell_leakage_power/average", "leakage_identity", ok,
+                f"cell_leakage_power {clp_si * 1e9:.6g} nW vs average of its leakage_power values "
+                f"{avg * 1e9:.6g} nW (rel. limit {AVG_TOL:g})")
+
+
+def eval_pincap(cev, model, bench, rep):
+    """rise/fall_capacitance per the @bench pincap match: the largest over the side states that make an
+    output switch, the load kinds and the extra capacitors; capacitance = max(rise, fall) and equal to the
+    max of the Liberty's own rise and fall."""
+    cell = cev.cell
+    for p in cell.ins:
+        vals = {"r": [], "f": []}
+        for st in _states([q for q in cell.ins if q != p]):
+            for (lk, x), pt in _pincap_points(cell, p, st, bench, model):
+                r = cev.res[pt.ident()]
+                where = f"{_st(st)} load {lk} extra {x * 1e15:g} fF"
+                for e in "rf":
+                    m = r[e]
+                    if "error" in m or not m.get("ok", True):
+                        rep.add(f"{cell.name}/{p}/pincap[{where}]/{e}", "sim", False,
+                                "simulation: " + m.get("error", m.get("why", "")))
+                        continue
+                    c, why = _pin_cap_of(cev, m, e, bench, x)
+                    if c is None:
+                        rep.add(f"{cell.name}/{p}/pincap[{where}]/{e}", "sim", False, why)
+                        continue
+                    switched = any(om.get("dir") for om in m["outs"].values())
+                    vals[e].append((switched, c, f"{where}, {why}"))
+        sim = {}
+        for e, name in (("r", "rise_capacitance"), ("f", "fall_capacitance")):
+            use = [(c, w) for sw, c, w in vals[e] if sw] or [(c, w) for _, c, w in vals[e]]
+            if not use:
+                continue
+            sim[e], where = max(use)
+            lib = cell.pin[p].attr(name)
+            if lib is None:
+                rep.add(f"{cell.name}/{p}/{name}", name, False, f"{name} missing")
+                continue
+            rep.compare(f"{cell.name}/{p}/{name}", name, "cap", L.num(lib) * model.units.cap, sim[e],
+                        f"largest at {where}")
+        cev.pincap[p] = sim.get("r")
+        cap = cell.pin[p].attr("capacitance")
+        if cap is None:
+            rep.add(f"{cell.name}/{p}/capacitance", "capacitance", False, "capacitance missing")
+            continue
+        cap_si = L.num(cap) * model.units.cap
+        if len(sim) == 2:
+            rep.compare(f"{cell.name}/{p}/capacitance", "capacitance", "cap", cap_si, max(sim.values()))
+        rc, fc = cell.pin[p].attr("rise_capacitance"), cell.pin[p].attr("fall_capacitance")
+        if rc is not None and fc is not None:
+            mx = max(L.num(rc), L.num(fc)) * model.units.cap
+            rep.add(f"{cell.name}/{p}/capacitance/max", "capacitance_identity",
+                    abs(cap_si - mx) <= IDENT_TOL * mx,
+                    f"capacitance {cap_si * 1e15:.6g} fF vs max(rise, fall) {mx * 1e15:.6g} fF")
+
+
+MATCH_VALUE = {"delay": "drv_delay",     # driver input 50 % -> pin input threshold (s)
+               "slew": "slew"}           # pin lower -> upper slew threshold / derate (s)
+
+
+def _pin_cap_of(cev, m, e, bench, extra):
+    """(capacitance F, text) of one edge measurement, or (None, reason): per match kind the reference
+    capacitance with the same driver delay / pin slew, linear between the two references around it (driver
+    with the same extra capacitor); the kinds combined by the bench's rule (max)."""
+    refs = []
+    for pt in ref_points(bench, extra):
+        rm = cev.res[pt.ident()][e]
+        if "error" in rm or not rm.get("ok", True):
+            return None, "reference simulation: " + rm.get("error", rm.get("why", ""))
+        refs.append((dict(pt.loads)["in"], rm))
+    got = {}
+    for kind in bench.match_kinds:
+        key = MATCH_VALUE[kind]
+        pairs = [(rm[key], c) for c, rm in refs]
+        if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+            return None, f"reference {kind}s do not grow with the reference capacitance"
+        v = m[key]
+        for (v0, c0), (v1, c1) in zip(pairs, pairs[1:]):
+            if v0 <= v <= v1:
+                got[kind] = c0 + (v - v0) * (c1 - c0) / (v1 - v0)
+                break
+        else:
+            return None, (f"{kind} {v * 1e12:.4g} ps outside the references' {pairs[0][0] * 1e12:.4g}.."
+                          f"{pairs[-1][0] * 1e12:.4g} ps")
+    c = max(got.values())          # MATCH_COMBINE: max (the only rule the contract defines)
+    return c, " ".join(f"{k} {v * 1e15:.4g} fF" for k, v in got.items())
+
+
+def _st(st):
+    return ",".join(f"{k}={v}" for k, v in sorted(st.items())) or "-"
+
+
+def events(cev, arc, t, i, j):
+    """[(side state, input edge 'r'/'f', edge measurement)] of an arc at table point (i, j)."""
+    out = []
+    for st in arc.side_states(cev.cell.ins):
+        pt = _table_point(cev.cell, arc, st, t, i, j, cev.bench)
+        r = cev.res[pt.ident()]
+        for e in "rf":
+            out.append((st, e, r[e], pt))
+    return out
+
+
+def energy(cev, st, e, m, pt, related):
+    """Internal energy of one event per the @bench energy definition (J), and switching-output count."""
+    b, cell = cev.bench, cev.cell
+    final = dict(st)
+    final[related] = 1 if e == "r" else 0
+    q = m["q_vdd"] + sum(m["q_in"][p] for p in cell.ins if final[p] == 1)
+    en = b.vdd * q - cev.leak(final) * b.window
+    loads = dict(pt.loads)
+    rising = [o for o, om in m["outs"].items() if om.get("dir") == "rise"]
+    en -= b.vdd ** 2 * sum(loads[o] for o in rising)
+    if e == "r":
+        en -= b.vdd ** 2 * (cev.pincap.get(related) or 0.0)
+    n = sum(1 for om in m["outs"].values() if om.get("dir"))
+    return en, n
+
+
+def eval_arcs(cev, rep):
+    cell = cev.cell
+    for a in cell.arcs:
+        if a.problems:
+            continue
+        names = M.TIMING_TABLES if a.kind == "timing" else M.POWER_TABLES
+        sense_done = False
+        for tname in names:
+            t = cell.tables.get((a.label, tname))
+            if t is None:
+                rep.add(f"{cell.name}/{a.label}/{tname}", tname, False, f"{tname} table missing")
+                continue
+            for (i, j) in t.sample_points():
+                ev = events(cev, a, t, i, j)
+                errs = [m.get("error") or m.get("why") for _, _, m, _ in ev if "error" in m or not m.get("ok", True)]
+                ident = f"{cell.name}/{a.label}/{tname}[{i},{j}]"
+                if errs:
+                    rep.add(ident, "sim", False, "simulation: " + errs[0])
+                    continue
+                if a.kind == "timing" and not sense_done:
+                    eval_sense(cev, a, ev, rep)
+                    sense_done = True
+                eval_entry(cev, a, tname, t, i, j, ev, ident, rep)
+
+
+def eval_sense(cev, a, ev, rep):
+    """The output switches on every event of the arc, in the direction timing_sense says."""
+    cell = cev.cell
+    dirs = []
+    for st, e, m, _ in ev:
+        d = m["outs"][a.out].get("dir")
+        ok = d is not None
+        rep.add(f"{cell.name}/{a.label}/switch[{_st(st)},{'rise' if e == 'r' else 'fall'}]", "arc_switch", ok,
+                f"{a.out} {'switches (' + d + ')' if ok else 'does NOT switch'} when {a.related} "
+                f"{'rises' if e == 'r' else 'falls'} with {_st(st)}")
+        if ok:
+            dirs.append((e == "r") == (d == "rise"))
+    if not dirs:
+        return
+    seen = "positive_unate" if all(dirs) else "negative_unate" if not any(dirs) else "non_unate"
+    rep.add(f"{cell.name}/{a.label}/timing_sense", "arc_sense", seen == a.sense,
+            f"timing_sense {a.sense}, simulated {seen}")
+
+
+def eval_entry(cev, a, tname, t, i, j, ev, ident, rep):
+    want = "rise" if tname in ("cell_rise", "rise_transition", "rise_power") else "fall"
+    vals, edges = [], []
+    for st, e, m, pt in ev:
+        om = m["outs"][a.out]
+        if om.get("dir") != want:
+            continue
+        edges.append(f"{a.related} {'rises' if e == 'r' else 'falls'}")
+        if tname.startswith("cell_"):
+            vals.append(om["delay"])
+        elif tname.endswith("_transition"):
+            vals.append(om["trans"])
+        else:
+            if not m.get("settled", True):
+                rep.add(ident, tname, False, "energy: " + m["why_energy"])
+                return
+            en, n = energy(cev, st, e, m, pt, a.related)
+            vals.append(en / max(n, 1))
+    if not vals:
+        rep.add(ident, tname, False, f"no simulated event of this arc makes {a.out} {want}")
+        return
+    lib = t.vals[i][j]
+    if a.kind == "timing":
+        rep.compare(ident, tname, "time", lib, max(vals),
+                    f"slew {t.slews[i] * 1e12:.4g} ps load {t.loads[j] * 1e15:.4g} fF")
+    else:
+        rep.compare(ident, tname, "energy", lib, sum(vals) / len(vals),
+                    f"slew {t.slews[i] * 1e12:.4g} ps load {t.loads[j] * 1e15:.4g} fF; event: {', '.join(edges)}")
+
+
+# ---------------------------------------------------------------- main
+def driver_cells(bench, lib):
+    """Pins (input, output) of the library inverters named by the drive, a `cell` hold and pincap match."""
+    out = {}
+    for kind, par in (bench.drive, bench.hold, (bench.pincap_kind, bench.pincap_cell)):
+        if kind not in ("cell", "cell_cext", "match"):
+            continue
+        grp = [c for c in lib.groups("cell") if c.name == par]
+        if not grp:
+            raise L.LibError(f"@bench {kind} {par}: no such cell in the Liberty")
+        pins = grp[0].groups("pin")
+        ins = [p.name for p in pins if p.attr("direction") == "input"]
+        outs = [p for p in pins if p.attr("direction") == "output"]
+        if len(ins) != 1 or len(outs) != 1 or not outs[0].attr("function"):
+            raise L.LibError(f"@bench {kind} {par}: not a one-input, one-output cell")
+        f = L.Expr(outs[0].attr("function"))
+        if [f.eval({ins[0]: 0}), f.eval({ins[0]: 1})] != [1, 0]:
+            raise L.LibError(f"@bench {kind} {par}: not an inverter ({outs[0].attr('function')})")
+        out[par] = (ins[0], outs[0].name)
+    return out
+
+
+class Model:
+    """What the checks need from the library level (units)."""
+
+
+def run(args):
+    root = os.environ.get("LAMX_ROOT") or os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+    out = os.path.abspath(args.out or os.path.join(root, "build", "libcheck"))
+    t_start = time.time()
+    header, lib = L.read(args.liberty)
+    bench = lc_bench.Bench(header, root)
+    model = Model()
+    model.units = M.Units(lib)
+    if model.units.missing:
+        raise L.LibError("units not declared or unreadable: " + ", ".join(model.units.missing))
+    thr = M.thresholds(lib)
+    tpls = M.templates(lib)
+    names = M.logic_cells(lib)
+    if args.cells:
+        bad = [c for c in args.cells if c not in names]
+        if bad:
+            raise L.LibError(f"not logic cells of {args.liberty}: {bad}")
+        names = [c for c in names if c in args.cells]
+    if not names:
+        raise L.LibError("no logic cell (a cell with a pin that has a function) in the Liberty")
+    cells = [M.Cell(g, tpls, model.units) for g in lib.groups("cell") if g.name in names]
+    drivers = driver_cells(bench, lib)
+    bins = lc_bench.special_nfet_bins(bench.models, bench.section)
+    nets = {}
+    for c in [c.name for c in cells] + list(drivers):
+        if c not in bench.netlists:
+            raise L.LibError(f"no `@bench netlist {c} = ...` line in the Liberty header")
+        nets[c] = lc_bench.Netlist(c, bench.netlists[c], bins)
+    for c in cells:
+        need = set(c.ins + c.outs + list(lc_bench.PG_PINS))
+        if set(nets[c.name].pins) != need:
+            raise L.LibError(f"{c.name}: netlist pins {sorted(nets[c.name].pins)} differ from Liberty pins "
+                             f"{sorted(need)}")
+        S.CELLPINS[c.name] = (c.ins, c.outs)
+    S.CELLPINS[REF] = (["in"], [])
+    log = (lambda s: None) if args.quiet else (lambda s: print(s, flush=True))
+    ctx = S.Context(bench, nets, drivers, thr, out, args.jobs, args.step_scale, log)
+    rep = Report()
+    check_units(lib, bench, model.units, rep)
+    pts = {}
+    for c in cells:
+        for n in nets[c.name].mapped:
+            log(f"  {c.name}: special nfet outside the kit bins mapped to {lc_bench.PLAIN_NFET}: {n}")
+        check_static_arcs(c, rep)
+        check_limits(c, model, rep, lib)
+        cp = plan(c, bench, model)
+        log(f"{c.name}: {len(cp)} bench points, {2 ** len(c.ins)} DC vectors")
+        pts.update(cp)
+    res, dc = S.solve(ctx, list(pts.values()), [(c.name, c.vectors()) for c in cells])
+    for c in cells:
+        cev = CellEval(c, bench, res, dc[c.name])
+        eval_dc(cev, rep)
+        eval_leakage(cev, model, rep)
+        eval_pincap(cev, model, bench, rep)
+        eval_arcs(cev, rep)
+    return rep, ctx, time.time() - t_start, out
+
+
+def summary(rep):
+    """Per entry type: number of checks, failures, worst |%| difference."""
+    by = {}
+    for r in rep.rows:
+        s = by.setdefault(r["type"], {"n": 0, "fail": 0, "worst": None, "worst_id": ""})
+        s["n"] += 1
+        s["fail"] += 0 if r["ok"] else 1
+        if r.get("pct") is not None and (s["worst"] is None or abs(r["pct"]) > abs(s["worst"])):
+            s["worst"], s["worst_id"] = r["pct"], r["id"]
+    return by
+
+
+def main(argv):
+    try:
+        args = parse_args(argv)
+    except SystemExit as e:
+        return 0 if e.code == 0 else 2
+    kit = os.environ.get("PDKPATH", "")
+    if not kit or not os.path.isfile(os.path.join(kit, "libs.tech", "ngspice", "spinit")):
+        print("nokit: libcheck needs the process kit (source scripts/kit.sh or run libcheck.sh)", file=sys.stderr)
+        return 3
+    if not os.path.isfile(args.liberty):
+        print(f"libcheck: ERROR: no such Liberty file: {args.liberty}", file=sys.stderr)
+        return 2
+    try:
+        rep, ctx, dt, out = run(args)
+    except (L.LibError, S.SimError) as e:
+        print(f"libcheck: ERROR: {e}", file=sys.stderr)
+        print(f"LIBCHECK ERROR {args.liberty}: {e}")
+        return 2
+    for r in rep.rows:
+        if not args.quiet or not r["ok"]:
+            print(f"{'PASS' if r['ok'] else 'FAIL'}  {r['id']}: {r['text']}")
+    print("---- per entry type: checks, failures, worst difference (lib - sim) / sim")
+    for k, s in sorted(summary(rep).items()):
+        w = f"{s['worst']:+.2f} % at {s['worst_id']}" if s["worst"] is not None else "-"
+        print(f"  {k:22s} {s['n']:4d} checks {s['fail']:3d} failed   worst {w}")
+    nfail = len(rep.failed())
+    print(f"---- {len(rep.rows)} checks, {nfail} failed; ngspice runs {ctx.runs} ({ctx.copies} bench copies); "
+          f"{dt:.1f} s")
+    path = args.report or os.path.join(out, "report_" + os.path.basename(args.liberty) + ".json")
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        json.dump({"liberty": args.liberty, "rows": rep.rows, "runs": ctx.runs, "copies": ctx.copies,
+                   "seconds": dt}, f, indent=0)
+    os.replace(tmp, path)
+    print(f"LIBCHECK {'PASS' if nfail == 0 else 'FAIL'} {args.liberty}: {len(rep.rows)} checks, {nfail} failed")
+    return 0 if nfail == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# t25 independent Liberty check (signoff/libcheck, own parser/decks/measurements, nothing from char/):
+# every logic cell of every lib/lamx__*.lib (both CI corners) re-simulated from the bench in the Liberty's
+# `@bench` header lines: sampled cell_rise/cell_fall/transitions/power, pin capacitance, leakage, function,
+# arc sense/when/related_pin, units, max_transition/max_capacitance; limit 2 % with floors 0.5 ps, 0.05 fF,
+# 0.1 fJ, 2 pW. Damage suite per Liberty: factor 2 per entry type, swaps on every arc, sense/when/
+# related_pin, capacitance min-for-max, units, function; every number +-1 % and a rewritten control pass;
+# one entry just past (2.4 %, 1.2x floor) / just inside (1.6 %, 0.8x floor) each limit, both signs.
+# LIBCHECK_LIBS (a glob) replaces lib/lamx__*.lib, e.g. for Liberty copies that already carry @bench lines.
+. "$(dirname "$0")/lib.sh"
+out=$root/build/tests/t25_libcheck
+mkdir -p "$out"
+shopt -s nullglob
+libs=(${LIBCHECK_LIBS:-lib/lamx__*.lib})
+[ ${#libs[@]} -gt 0 ] || die "no Liberty files (${LIBCHECK_LIBS:-lib/lamx__*.lib})"
+
+# logic cells from cells/lamx__*/ (.func with a non-empty `set functions`)
+want=$(for f in cells/lamx__*/lamx__*.func; do grep -q '^set functions {[^}]' "$f" && basename "$f" .func; done | sort)
+[ -n "$want" ] || die "no logic cell found in cells/"
+
+bad=()
+for L in "${libs[@]}"; do
+  name=$(basename "$L" .lib)
+  got=$("$PYTHON_EXE" -c 'import sys; sys.path.insert(0, "signoff/libcheck"); import lc_liberty as L, lc_model as M
+print("\n".join(sorted(M.logic_cells(L.read(sys.argv[1])[1]))))' "$L") || die "cannot read $L"
+  [ "$got" = "$want" ] || die "$L logic cells [$(echo $got)] differ from cells/ [$(echo $want)]"
+  t0=$SECONDS
+  bash signoff/libcheck/libcheck.sh "$L" --out "$out" --quiet --report "$out/report_$name.json" > "$out/check_$name.log" 2>&1
+  rc=$?
+  tail -n 30 "$out/check_$name.log"
+  case $rc in
+    0) result "libcheck $name: PASS ($((SECONDS - t0)) s)" ;;
+    1) result "libcheck $name: FAIL ($(grep -c '^FAIL' "$out/check_$name.log") failing checks, $((SECONDS - t0)) s)"; bad+=("$name check") ;;
+    *) result "libcheck $name: ERROR (exit $rc): $(grep -m1 'ERROR' "$out/check_$name.log")"; bad+=("$name error") ; continue ;;
+  esac
+  t0=$SECONDS
+  "$PYTHON_EXE" signoff/libcheck/damage.py suite "$L" "$out" > "$out/damage_$name.log" 2>&1
+  drc=$?
+  grep -v '^  ok' "$out/damage_$name.log"
+  [ $drc -eq 0 ] || bad+=("$name damage")
+  result "libcheck damage suite $name: $([ $drc -eq 0 ] && echo 'all cases as expected' || echo 'NOT as expected') ($((SECONDS - t0)) s)"
+done
+[ ${#bad[@]} -eq 0 ] || die "libcheck: ${bad[*]}"
+result "libcheck: every logic cell at every corner agrees with its independent re-simulation; damage caught"

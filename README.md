@@ -12,13 +12,14 @@ sources give the netlists, LEF, Liberty (from our own ngspice runs), Verilog and
 
 Other targets: `make cell CELL=lamx__inv_1` (one cell: layout, DRC between taps, LVS), `make block`
 (the routed proof block), `make refs` (reference papers into docs/refs), `make clean`.
-Without the process kit every step stops with a message containing `nokit`.
+Without the process kit every step and every test that needs it stops with a message containing `nokit`
+(tests that need no kit set `LAMX_TEST_NO_KIT=1` before sourcing `tests/lib.sh`).
 
 ## Cells (first spine)
 
 | cell | function | note |
 |---|---|---|
-| lamx__xorxnor2_1 | XOR = A^B, XNOR = !(A^B) | 10-T cell of Kandpal et al. (docs/xorxnor2_derivation.md, docs/xorxnor2_sizing.md) |
+| lamx__xorxnor2_1 | XOR = A^B, XNOR = !(A^B) | 10-T cell of Kandpal et al. (docs/xorxnor2_derivation.md, docs/xorxnor2_sizing.md); A and B feed diffusions: drive them from a restoring output, outputs up to 12 fF (datasheet) |
 | lamx__inv_1 | Y = !A | |
 | lamx__tap_1 | well/substrate tie | placed by the flow every `tap_pitch` |
 | lamx__fill_1 | filler, one site | |
@@ -27,8 +28,11 @@ Without the process kit every step stops with a message containing `nokit`.
 
 - `template/` every layout number (one Tcl file) and how it is used; `docs/template.md` is generated from it.
 - `cells/<cell>/` layout proc (`<cell>.tcl`), hand-written schematic (`<cell>.spice`, the LVS reference), function (`<cell>.func`).
-- `views/` LEF and GDS writers. `char/` ngspice benches, Liberty and Verilog writers. `signoff/` DRC, LVS,
-  extraction, XOR against the kit, LEF check, damage makers. `flow/` our OpenROAD platform (built at run time
+- `views/` LEF and GDS writers. `char/` ngspice benches, Liberty and Verilog writers (the bench and why:
+  `docs/liberty_model.md`). `signoff/` DRC, LVS (W and L exact), extraction, XOR against the kit
+  (`docs/xor_kit.md`), LEF check, damage makers; `signoff/libcheck/` an independent Liberty checker (own parser,
+  decks and measurements, every entry type); `signoff/chains/` the real-path gate (chains of our extracted cells
+  in ngspice against OpenSTA on our Liberty). `flow/` our OpenROAD platform (built at run time
   under build/) and blocks. `lib/` committed LEF, Liberty, Verilog, SPICE (the hand schematics in one file). `tests/` numbered tests, `tests/cases/` our
   inputs, `tests/fixtures/` files from elsewhere.
 - Figures not yet met: `UNMET.md` (printed by every CI run).

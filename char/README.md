@@ -12,7 +12,7 @@ Corners: tt = tt, 25 C, 1.80 V; ss = ss, 100 C, 1.60 V.
 | `sta_read.sh [LIB..]` | OpenSTA reads each Liberty; any `Warning`/`Error` line fails |
 | `verilog_check.sh [V]` | iverilog compile of lamx.v (with/without `USE_POWER_PINS`, `-gspecify -Wall`, any output fails) + exhaustive testbench whose expected values are the `.func` Liberty expressions evaluated in Tcl |
 | `simcheck.sh CELL CORNER NETLIST [OUTDIR]` | transient function + full-swing check, `build/<cell>/sim_<corner>/delays.txt` |
-| `arccheck.sh CORNER [LIB]` | one arc per cell re-simulated by an independent bench vs the Liberty (5 % or 2 ps) |
+| `arccheck.sh CORNER [LIB]` | one arc per cell re-simulated by an independent deck of the bench the Liberty's `@bench` lines declare (driver cell + pin capacitor, holder cell) vs its delay and transition tables (5 % or 2 ps) |
 | `libcompare.sh [A B]` | committed `lib/*.lib` vs regenerated `build/lib/*.lib`: time within 1 % or 0.5 ps, other numbers 1 %, structure and text identical |
 | `compare_hd.sh CORNER` | our cells vs `sky130_fd_sc_hd__inv_1` and `xor2_1`+`xnor2_1` on the same bench → `build/compare/<corner>.txt` (report only) |
 | `selftest.sh` | shows that every check above fails on a damaged input (13 cases, ~25 s; uses the netlists the library was made from) |
@@ -26,38 +26,43 @@ W = 0.36–0.42 um), else mapped to `sky130_fd_pr__nfet_01v8`; the Liberty heade
 
 ## Bench (lamx_char.tcl)
 
-* **Driver**: Thevenin — ideal linear ramp → 400 Ω → 0 V sense source → cell pin, on every input; static
-  side inputs use the same 400 Ω to a DC rail. 400 Ω is about an x8 inverter; it reaches the 0.03 ns index
-  at the largest load at ss, and still shows the loading of the pass-transistor inputs of the XOR-XNOR
-  (A and B feed diffusions). No kit cell is used in the bench. (A CMOS inverter driver was tried: two
-  stages sharpen slow ramps ~20×, so a 1 ns pin slew needed 20 ns ramps — too slow to simulate.)
-* **Slew mapping**: table index = 20–80 % time **measured at the cell pin**. The ramp of every edge starts at
-  index/0.6 and is iterated (secant on ramp vs. measured pin slew) until the pin slew is within 1 % of the
-  index. Run 1 is a calibration run (coarse 20 ps steps); run 2 is the measurement; at most 4 runs, else error.
-  Liberty: slew thresholds 20/80 %, `slew_derate_from_library 1`; delay thresholds 50 % (from the cell pin).
-* **Indices**: slew 0.03 0.1 0.3 1.0 ns; load 0.0005 0.003 0.012 0.05 pF (4×4). The output not being
-  measured carries 0.003 pF.
-* **Arcs**: for every input and every side-input state that makes an output switch, one timing group with
-  `when`/`sdf_cond` and the real unateness (XOR-XNOR: A→XOR `!B` positive_unate, `B` negative_unate, …;
-  8 groups). OpenSTA reads these without warnings and, with no case analysis, uses the worst of them.
-* **One deck, one transient**: each table point, each pin-capacitance state and each leakage state is a
-  separate copy of the bench in one deck (xorxnor2: 128 timing + 4 capacitance + 4 leakage = 136 copies;
-  inv: 16 + 1 + 2 = 19). Each copy sees an input rise at 0.2 ns and a fall one window later (window tt 4.5 ns,
-  ss 6 ns; every output must be within 2 % of a rail at the end of each window, else error).
-* **Time step**: 6 ps max plus a breakpoint comb every 3 ps for 0.6 ns after each edge, gear, reltol 1e-4
-  (against a 1 ps reference: worst 1 % / 0.7 ps on a subset of xorxnor2 points).
-* **Pin capacitance**: charge through the sense source / VDD at 0.1 ns pin slew with 0.003 pF on the
-  outputs, max over side states; rise and fall separately. For pass-transistor inputs this includes charge
-  passed on to the outputs; a larger output load makes the real input load larger than this figure (NLDM limit).
-* **Internal energy** (pJ): VDD·(charge from VPWR + charge from every input driver that ends high) −
-  leakage·window − VDD²·(load C of rising outputs + rise pin C if the input rises), split equally over the
-  outputs that switch (XOR-XNOR: both), so STA's ½CV² net switching power is not counted twice.
-* **Leakage** (nW): DC power of all sources per input state (`leakage_power` with `when`), average as
-  `cell_leakage_power`.
+The reasons for each choice, and what they bought on real paths, are in `docs/liberty_model.md`.
 
-**Run counts** per cell and corner: 2 ngspice runs (max 4) of one deck. Measured times on 2 cores
-(schematics, both cells and corners): char 152 s (xorxnor2 ~130–140 s per corner, inv ~13 s),
-liberty+sta+verilog 1 s, simcheck 13 s, arccheck 13 s, compare_hd 76 s; total 4 min 15 s.
+* **Switching input**: driven by a real cell of the library, `lamx::env::drive` (lamx__inv_1, the weakest
+  inverter, its own extracted netlist, supply VDD), whose input is an ideal ramp of `drv_slew` = 0.03 ns
+  (20-80 %). The pin slew is set to the table index by a **capacitor on the driver's output** (the rest of the
+  net's fanout), iterated (secant, first step from `drv_slope`) until the 20-80 % time measured at the cell pin
+  is within 1 % of the index. Where the pin edge is slower than the index even with no capacitor, the entry is
+  taken with none: the fastest edge the weakest driver gives ("floored", counted in the Liberty header; a faster
+  edge needs a stronger driver, which also makes a pass-transistor input faster, so such entries err slow).
+  Run 1 calibrates on coarse steps; at most `drv_iter` = 5 runs.
+* **Static side inputs**: held by the output of lamx__inv_1 (`lamx::env::hold`), its input tied to the opposite
+  rail. A stiff source (the 400 ohm of the first bench) made the pass-transistor arcs up to 2x optimistic.
+* **Slew mapping**: table index = 20-80 % time **measured at the cell pin**. Liberty: slew thresholds 20/80 %,
+  `slew_derate_from_library 1`; delay thresholds 50 % (from the cell pin).
+* **Indices**: slew 0.03 0.1 0.3 1.0 ns; load 0.0005 0.003 0.012 0.05 pF (4x4). The output not being
+  measured carries 0.003 pF. An output's `max_capacitance` is its cell's declaration (`.func`:
+  `set max_capacitance {XOR 0.012 ...}`), else the largest load index; `liberty_write` refuses a library whose
+  transitions within max_capacitance pass max_transition.
+* **One deck, one transient**: every table point and edge, every pin-capacitance copy, every reference
+  capacitor and every leakage state is a separate copy of the bench in one deck; each copy has one edge at
+  0.2 ns and a window of 4.5 ns (tt) / 6 ns (ss); every output must be within 2 % of a rail at its end.
+* **Time step**: 6 ps max plus a breakpoint comb every 3 ps for 0.6 ns after the edge, gear, reltol 1e-4.
+* **Pin capacitance** (`cap_*`, `pincap_load`): the capacitor that gives the driver the same 50 %-50 % delay and
+  the same pin slew as the pin does (the larger of the two), linear between reference capacitors simulated in
+  the same deck; with no and with 0.025 pF extra on the driver's output; outputs at the smallest load index and
+  at max_capacitance; every side state; the largest per edge. This is the load STA needs for the driver's delay
+  and slew. The total charge into the pin / VDD (larger for a pass-transistor input) is kept in the result as
+  `pincharge` for reports.
+* **Internal energy** (pJ): VDD*(charge from VPWR + charge into every input that ends high) - leakage*window -
+  VDD^2*(load C of rising outputs + rise_capacitance of a rising input), split equally over the outputs that
+  switch, so that internal + STA's net switching energy = the simulated energy. (Before this bench the rising
+  input's C was scaled by 1e-12 twice and so never subtracted: rising-input entries were too large by
+  C_pin*VDD^2/n.)
+* **Leakage** (nW): DC power of all sources per input state (DC sources through 400 ohm), `leakage_power`
+  with `when`, average as `cell_leakage_power`.
+
+**Run counts** per cell and corner: 4 ngspice runs (max 5) of one deck.
 
 ## Liberty (liberty_write.tcl)
 
@@ -80,9 +85,18 @@ slew index_1[1] = 0.1 ns and load index_2[1] = 0.003 pF; conditional paths use t
   both inputs switching; inv: 0→1→0), 100 ps ramps through the 400 Ω driver, 10 fF on every output, window tt
   3 ns / ss 4 ns. At the end of every window each output must equal the `.func` function (Tcl expr) and be
   ≥ 0.95·VDD (high) or ≤ 0.05·VDD (low). `delays.txt`: 50–50 delay per transition and changing output.
-* **arccheck** (`arccheck.tcl`, own deck code): inv A→Y `cell_fall` at (0.03 ns, 0.0005 pF);
-  XOR-XNOR A→XOR when B `cell_rise` at (0.1 ns, 0.012 pF). 7 ramp candidates (±12 %) in one deck at a fixed
-  2 ps step; delay and transition interpolated at the index pin slew. Limit max(5 %, 2 ps).
+* **arccheck** (`arccheck.tcl`, own deck code; reads the bench from the Liberty's `@bench` lines and refuses any
+  but `drive = cell_cext C input_slew_ns S0` / `hold = cell H`): the cell's declared arc (`set arccheck` in its
+  `.func`: inv A→Y `cell_fall` at (0.03 ns, 0.0005 pF); XOR-XNOR A→XOR when B `cell_rise` at (0.1 ns,
+  0.012 pF)). The pin is the output of C (ideal S0 ramp in, complement edge), side inputs the outputs of H,
+  other outputs at `other_load_pf`; every copy starts at its DC operating point. Per cell and run, one copy with
+  no pin capacitor plus 6 with: run 1 spans 1/8..4 × index/(5 ps/fF), run 2 (3 if needed) puts them at pin
+  slews index × (1 ± 1.6/4.8/8 %) around the capacitor aimed from all copies so far; delay and transition
+  are interpolated at the index between the two copies of that run whose pin slews bracket it. Where the
+  no-capacitor pin slew is already above the index (the driver's fastest edge; the inv arc: 41 ps tt,
+  52 ps ss at its 0.03 ns index) its own values are compared, as the Liberty takes that entry with none. At
+  most 3 ngspice runs per corner (all cells in each deck; 2 in practice), fixed 2 ps step (vs 1 ps: ≤ 0.11 ps).
+  Limit max(5 %, 2 ps).
 * **libcompare**: parses both files (comments ignored), every group/attribute keyed by path (+ related_pin,
   when, related_pg_pin, timing_type); fails on any missing/extra item, table size, text or number outside the
   tolerance.
