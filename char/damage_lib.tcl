@@ -174,7 +174,7 @@ proc lamx::dmg::libcmp {in out} {
     set t [slurp $in]
     set all [numbers [parse $t]]
     set out [file normalize $out]; file mkdir $out
-    set man {}
+    set man {}; set nfloor 0
     foreach cell [logic_cells] {
         set by {time {} cap {} power {} leak {}}
         foreach e $all {
@@ -187,7 +187,9 @@ proc lamx::dmg::libcmp {in out} {
         set big [lindex $tl end]; set small {}
         foreach e $tl { if {[dict get $e v] > 0} { set small $e; break } }
         if {[dict get $big v] * $rel <= $abst} { error "$cell: largest time entry [dict get $big v] ns: the relative limit never dominates" }
-        if {$small eq "" || [dict get $small v] * $rel >= $abst} { error "$cell: no time entry small enough for the [expr {$abst*1e3}] ps floor to dominate" }
+        # the floor cases need an entry under abs/rel (50 ps); a cell without one never meets the floor
+        set floor [expr {$small ne "" && [dict get $small v] * $rel < $abst}]
+        if {!$floor} { puts "damage_lib libcmp: $cell: smallest time entry [dict get $small v] ns, the [expr {$abst*1e3}] ps floor never applies (relative cases only)" }
         set cases {}
         foreach {k e} [list time $big cap [maxabs [dict get $by cap]] power [maxabs [dict get $by power]] leak [maxabs [dict get $by leak]]] {
             set v [dict get $e v]
@@ -195,9 +197,12 @@ proc lamx::dmg::libcmp {in out} {
                 lappend cases [list ${k}_x[format %.4f $f] $e [expr {$v*$f}] $exp "$k [where $e] $v x[format %.4f $f]"]
             }
         }
-        set v [dict get $small v]
-        foreach {d exp} [list [expr {1.2*$abst}] fail [expr {-1.2*$abst}] fail [expr {0.8*$abst}] pass [expr {-0.8*$abst}] pass] {
-            lappend cases [list smalltime_[format %+.2fps [expr {$d*1e3}]] $small [expr {$v+$d}] $exp "time [where $small] $v [format %+.2f [expr {$d*1e3}]] ps"]
+        if {$floor} {
+            incr nfloor
+            set v [dict get $small v]
+            foreach {d exp} [list [expr {1.2*$abst}] fail [expr {-1.2*$abst}] fail [expr {0.8*$abst}] pass [expr {-0.8*$abst}] pass] {
+                lappend cases [list smalltime_[format %+.2fps [expr {$d*1e3}]] $small [expr {$v+$d}] $exp "time [where $small] $v [format %+.2f [expr {$d*1e3}]] ps"]
+            }
         }
         foreach c $cases {
             lassign $c tag e nv exp desc
@@ -206,6 +211,7 @@ proc lamx::dmg::libcmp {in out} {
             lappend man [list $f $exp "$cell $desc -> [fmt $nv]"]
         }
     }
+    if {!$nfloor} { error "$in: no cell has a time entry small enough for the [expr {$abst*1e3}] ps floor to dominate: the floor is not tested" }
     put [file join $out manifest.txt] [join $man \n]\n
     puts "damage_lib libcmp: [llength $man] copies of [file tail $in] in $out"
 }

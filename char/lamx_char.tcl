@@ -150,7 +150,7 @@ proc lamx::char::dir {up} { expr {$up ? "rise" : "fall"} }
 
 # Write the deck.  cext: dict copyidx -> capacitor (F) on the driver output of a timing copy.
 # hold, drv: from lamx::char::holder / benchcell.  Returns deck path.
-proc lamx::char::deck {dir cell corner net func cps cext hold drv {cal 0}} {
+proc lamx::char::deck {dir cell corner net func cps cext hold drv} {
     set V [lamx::env::corner $corner vdd]
     set win [lamx::env::window $corner]
     set t0 $lamx::env::t0; set stop [expr {$t0 + $win}]
@@ -247,19 +247,15 @@ proc lamx::char::deck {dir cell corner net func cps cext hold drv {cal 0}} {
         }
         incr k
     }
-    if {$cal} {
-        lappend d ".tran 1p $stop 0 $lamx::env::tmax_cal"
-    } else {
-        # breakpoint comb: forces time points every comb_step after the edge
-        set pw "0 0"; set v 0
-        set n [expr {int(round($lamx::env::comb_span/$lamx::env::comb_step))}]
-        for {set i 1} {$i <= $n} {incr i} {
-            set v [expr {$v ? 0 : 1}]
-            append pw [format " %.6g %dm" [expr {$t0 + $i*$lamx::env::comb_step}] $v]
-        }
-        lappend d "Vcomb comb 0 pwl($pw)" "Rcomb comb 0 1k"
-        lappend d ".tran 1p $stop 0 $lamx::env::tmax"
+    # breakpoint comb: forces time points every comb_step after the edge
+    set pw "0 0"; set v 0
+    set n [expr {int(round($lamx::env::comb_span/$lamx::env::comb_step))}]
+    for {set i 1} {$i <= $n} {incr i} {
+        set v [expr {$v ? 0 : 1}]
+        append pw [format " %.6g %dm" [expr {$t0 + $i*$lamx::env::comb_step}] $v]
     }
+    lappend d "Vcomb comb 0 pwl($pw)" "Rcomb comb 0 1k"
+    lappend d ".tran 1p $stop 0 $lamx::env::tmax"
     lappend d ".save [join $save]"
     set d [concat $d $m]
     lappend d ".end"
@@ -289,10 +285,16 @@ proc lamx::char::run {cell corner netlist outdir args} {
     set t_start [clock milliseconds]
     set runs 0; set ok 0
     while {$runs < $lamx::env::drv_iter} {
-        set deck [deck $outdir $cell $corner $net $func $cps $cext $hold $drv [expr {$runs == 0}]]
+        set deck [deck $outdir $cell $corner $net $func $cps $cext $hold $drv]
         set res [lamx::env::meas [lamx::env::ngspice $outdir $deck]]
         incr runs
         set ok 1; set worst 0.0; set floored 0
+        # the driver's own pin slew against its load, per edge (reference copies without extra capacitor)
+        set rslew {}; set k 0
+        foreach c $cps {
+            if {[dict get $c kind] eq "ref" && [dict get $c cx] == 0} { dict lappend rslew [dict get $c edge] [list [r $res rs_$k] [expr {[dict get $c load]*1e-12}]] }
+            incr k
+        }
         set k 0
         foreach c $cps {
             if {[dict get $c kind] eq "t"} {
@@ -307,10 +309,14 @@ proc lamx::char::run {cell corner netlist outdir args} {
                     set worst [expr {max($worst, $err/$S)}]
                     if {$err > max($lamx::env::drv_tol*$S, $lamx::env::drv_tolabs)} { set ok 0 }
                     if {$err > 0.2*$lamx::env::drv_tol*$S} {
-                        # secant on (capacitor, pin slew); first step from the driver's slope
+                        # secant on (capacitor, pin slew); first step: the capacitor that moves the driver's own
+                        # reference slew from s to S (its slope, drv_slope, outside the references)
+                        set e [dict get $c edge]
                         if {[dict exists $hist $k]} {
                             lassign [dict get $hist $k] C0 s0
                             set Cn [expr {abs($s-$s0) > 1e-15 ? $C + ($S-$s)*($C-$C0)/($s-$s0) : $C + ($S-$s)/$lamx::env::drv_slope}]
+                        } elseif {![catch {expr {[match [dict get $rslew $e] $S -] - [match [dict get $rslew $e] $s -]}} dC]} {
+                            set Cn [expr {$C + $dC}]
                         } else { set Cn [expr {$C + ($S-$s)/$lamx::env::drv_slope}] }
                         dict set hist $k [list $C $s]
                         dict set cext $k [expr {max($Cn, 0.0)}]
@@ -319,11 +325,9 @@ proc lamx::char::run {cell corner netlist outdir args} {
             }
             incr k
         }
-        puts [format "  %s %s run %d: worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest" $cell $corner $runs [expr {100*$worst}] $floored]
-        # the calibration run (coarse steps) never ends the iteration
-        if {$ok && $runs > 1} break
+        puts [format "  %s %s run %d: worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest (%.0f s)" $cell $corner $runs [expr {100*$worst}] $floored [expr {([clock milliseconds]-$t_start)/1000.0}]]
+        if {$ok} break
     }
-    if {$runs < 2} { error "no main run: drv_iter must be at least 2 (run 1 only calibrates the pin slew)" }
     if {!$ok} { error "pin slew did not converge within $lamx::env::drv_iter ngspice runs (worst [format %.2f [expr {100*$worst}]] %)" }
     set t_sim [expr {([clock milliseconds]-$t_start)/1000.0}]
     # ---- settling check ----

@@ -23,7 +23,7 @@ namespace eval lamx::env {
     # needs a stronger driver, which also makes the cell faster, so the entry errs on the slow side).
     variable drive     lamx__inv_1
     variable drv_slew  0.03      ;# ns, 20-80 % time of the ideal ramp into the driver
-    variable drv_slope 8e3       ;# s/F, first guess of the pin slew's growth with the capacitor (iteration start)
+    variable drv_slope 8e3       ;# s/F, the pin slew's growth with the capacitor where the references give none (iteration start)
     # r_drv: the Thevenin resistance of the function/full-swing bench (simcheck) and of leakage copies
     variable r_drv     400.0
     # ---- static (side) inputs: held by the output of the weakest driver of the library ----------
@@ -51,7 +51,7 @@ namespace eval lamx::env {
     # and its slew from the one pin capacitance, so the larger errs on the slow side for the other
     variable cap_extra {0}
     variable cap_match {delay slew}
-    variable cap_refs  {0.0002 0.0005 0.001 0.002 0.003 0.005 0.0075 0.01 0.015 0.02 0.03 0.045 0.065 0.1}
+    variable cap_refs  {0.0002 0.0005 0.001 0.002 0.003 0.005 0.0075 0.01 0.015 0.02 0.03 0.045 0.065 0.1 0.15 0.22 0.3}
     # outputs' load during the pin-capacitance measurement, each of: min_load (the smallest load index: the
     # output swings during the input edge, so a gate's Miller capacitance counts fully) and max_capacitance
     # (each output at its own declared max_capacitance: a pass-transistor input passes more charge on to a
@@ -70,8 +70,6 @@ namespace eval lamx::env {
     variable tmax      6e-12
     variable comb_step 3e-12
     variable comb_span 0.6e-9
-    # the first run of the slew iteration only calibrates the pin slew: coarser steps, no comb
-    variable tmax_cal  20e-12
     variable spopts {method=gear reltol=1e-4 klu}
     variable settle 0.02         ;# outputs must be within 2 % of a rail at the end of a window
 }

@@ -30,7 +30,7 @@ for how in "${nokits[@]}"; do nokit_run "$how" bash -c '. scripts/kit.sh; echo "
 result "kit.sh stops with 'nokit' for an empty PDK_ROOT and for PDK=nokit"
 
 # 2. every entry script of the project (all but the kit check itself, kit-free doc helpers, sourced libraries)
-mapfile -t steps < <(ls scripts/*.sh signoff/*.sh views/*.sh char/*.sh char/*/*.sh flow/*.sh flow/*/*.sh 2>/dev/null \
+mapfile -t steps < <(ls scripts/*.sh signoff/*.sh signoff/*/*.sh views/*.sh char/*.sh char/*/*.sh flow/*.sh flow/*/*.sh 2>/dev/null \
     | grep -v -e '^scripts/kit.sh$' -e '^scripts/refs.sh$' -e '^signoff/lvs_verdict.sh$')
 [ ${#steps[@]} -ge 8 ] || die "too few entry scripts found (${#steps[@]})"
 n=0

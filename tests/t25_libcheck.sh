@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # t25 independent Liberty check (signoff/libcheck, own parser/decks/measurements, nothing from char/):
 # every logic cell of every lib/lamx__*.lib (both CI corners) re-simulated from the bench in the Liberty's
-# `@bench` header lines: sampled cell_rise/cell_fall/transitions/power, pin capacitance, leakage, function,
-# arc sense/when/related_pin, units, max_transition/max_capacitance; limit 2 % with floors 0.5 ps, 0.05 fF,
-# 0.1 fJ, 2 pW. Damage suite per Liberty: factor 2 per entry type, swaps on every arc, sense/when/
-# related_pin, capacitance min-for-max, units, function; every number +-1 % and a rewritten control pass;
+# `@bench` header lines (contract docs/liberty_bench.md; a bench kind it does not define is an error):
+# sampled cell_rise/cell_fall/transitions/power, pin capacitance, leakage, function, arc sense/when/
+# related_pin, units, max_transition/max_capacitance; limit 2 % with floors 0.5 ps, 0.05 fF, 0.1 fJ, 2 pW.
+# Damage suite per Liberty: factor 2 per entry type, swaps on every arc, sense/when/related_pin,
+# capacitance min-for-max, units, function; every number +-1 % and a rewritten control pass;
 # one entry just past (2.4 %, 1.2x floor) / just inside (1.6 %, 0.8x floor) each limit, both signs.
 # LIBCHECK_LIBS (a glob) replaces lib/lamx__*.lib, e.g. for Liberty copies that already carry @bench lines.
 . "$(dirname "$0")/lib.sh"

@@ -3,7 +3,8 @@
 
   damage.py suite LIBERTY OUTDIR [--jobs N] [--cells C ...]
       base run, then every damage case (see CASES); prints one RESULT line per group and a summary.
-      Exit 0 = every damaged copy caught and every pass case passed, 1 = not, 2 = usage / input error.
+      Exit 0 = every damaged copy caught and every pass case passed, 1 = not, 2 = usage / input error,
+      3 = nokit.
   damage.py list LIBERTY
       the damage cases for this Liberty.
   damage.py make LIBERTY CASE OUT
@@ -452,7 +453,7 @@ def write_copy(header, lib, maker, path):
     if not maker(t):
         return False
     text = L.write(header, t)
-    tmp = path + ".tmp"
+    tmp = f"{path}.{os.getpid()}.tmp"
     with open(tmp, "w") as f:
         f.write(text)
     os.replace(tmp, path)
@@ -538,6 +539,8 @@ def main(argv):
             print(f"{group:16s} {expect:4s}  {label}")
         return 0
     if len(argv) >= 3 and argv[0] == "suite":
+        if libcheck.no_kit():
+            return 3
         jobs, cells, rest = 2, None, argv[3:]
         if "--jobs" in rest:
             jobs = int(rest[rest.index("--jobs") + 1])

@@ -105,9 +105,10 @@ def _f(s, what):
 
 
 def _kind(text, kinds, what):
+    """(kind, param) of a hold value: `cell C` (library inverter) or `r R` (ohm > 0)."""
     parts = text.split()
     if len(parts) != 2 or parts[0] not in kinds:
-        raise LibError(f"@bench {what} must be one of {', '.join(k + ' X' for k in kinds)}: {text!r}")
+        raise LibError(f"@bench {what} must be `cell C` or `r R` ({CONTRACT}): {text!r}")
     if parts[0] == "r":
         r = _f(parts[1], what)
         if r <= 0:

@@ -22,6 +22,7 @@ import hashlib
 import json
 import os
 import subprocess
+import threading
 import time
 
 import lc_bench
@@ -96,8 +97,7 @@ class Context:
         self.copies = 0
         os.makedirs(os.path.join(folder, "cache"), exist_ok=True)
         os.makedirs(os.path.join(folder, "decks"), exist_ok=True)
-        with open(os.path.join(folder, ".spiceinit"), "w") as f:
-            f.write(spiceinit_text())
+        _atomic_write(os.path.join(folder, ".spiceinit"), spiceinit_text())
         self.includes = []
         for name, net in sorted(netlists.items()):
             p = os.path.join(folder, "decks", f"{name}.{net.hash}.spice")
@@ -133,8 +133,14 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
+def _private(path):
+    """A name of its own for this process and thread: two checkers on one run folder (a second test run)
+    never write or read each other's half-written files."""
+    return f"{path}.{os.getpid()}.{threading.get_ident()}"
+
+
 def _atomic_write(path, text):
-    tmp = path + ".tmp"
+    tmp = _private(path) + ".tmp"
     with open(tmp, "w") as f:
         f.write(text)
     os.replace(tmp, path)
@@ -317,12 +323,14 @@ def _dc_result(ctx, raw, k, cell, vec):
 
 
 def _run(ctx, tag, text, ncopies):
-    deck = os.path.join(ctx.folder, "decks", tag + ".sp")
-    raw = deck[:-3] + ".raw"
-    log = deck[:-3] + ".log"
-    _atomic_write(deck, text)
-    if os.path.exists(raw):
-        os.remove(raw)
+    """Run one deck. ngspice works on private file names (_private); afterwards the deck and log are moved
+    to decks/<tag>.sp/.log (one per tag) and the raw file is read and removed (kept as <tag>.raw with
+    LIBCHECK_KEEP_RAW)."""
+    final = os.path.join(ctx.folder, "decks", tag)
+    base = _private(final)
+    deck, raw, log = base + ".sp", base + ".raw", base + ".log"
+    with open(deck, "w") as f:
+        f.write(text)
     t0 = time.time()
     with open(log, "w") as lf:
         rc = subprocess.call(["ngspice", "-b", "-r", raw, deck], stdout=lf, stderr=subprocess.STDOUT,
@@ -331,16 +339,22 @@ def _run(ctx, tag, text, ncopies):
     ctx.copies += ncopies
     with open(log) as f:
         logtxt = f.read()
+    os.replace(deck, final + ".sp")
+    os.replace(log, final + ".log")
     bad = [l for l in logtxt.splitlines() if "error" in l.lower() or "too small" in l.lower()
            or "aborted" in l.lower()]
     if rc != 0 or not os.path.isfile(raw) or bad:
-        raise SimError(f"ngspice failed on {deck} (exit {rc}): " + "; ".join(bad[:3]))
+        if os.path.exists(raw):
+            os.remove(raw)
+        raise SimError(f"ngspice failed on {final}.sp (exit {rc}): " + "; ".join(bad[:3]))
     ctx.log(f"  ngspice {tag}: {ncopies} copies, {time.time() - t0:.1f} s")
     try:
         data = W.read_raw(raw)
     except (W.RawError, ValueError) as e:
         raise SimError(f"cannot read {raw}: {e}")
-    if not KEEP_RAW:
+    if KEEP_RAW:
+        os.replace(raw, final + ".raw")
+    else:
         os.remove(raw)
     return data
 
@@ -374,12 +388,10 @@ def measure_edge(ctx, raw, k, point, cellpins, rising, t_edge, ramp, t_next):
     slew_meas = abs(c_hi - c_lo)
     m["slew"] = slew_meas / derate
     m["drv_delay"] = c_in - (t_edge + ramp / 2)    # source ramp 50 % to the pin's input threshold
-    # energy window: charge from the ramp start (nothing moves before it) to W after the pin has moved
-    # 1 % of VDD (the start of the pin edge, after the driver's delay; only leakage flows before it)
-    v_init = 0.0 if rising else b.vdd
-    c_mv = W.first_crossing(t, vp, v_init + (1 if rising else -1) * 0.01 * b.vdd, rising, t_edge, t_end_search)
+    # energy window: W seconds from the edge (the start of the driver's input ramp), the same W over which
+    # the energy definition subtracts leakage
     ta = t_edge
-    tb = (c_mv if c_mv is not None else t_edge) + b.window
+    tb = t_edge + b.window
     if tb > t_next:
         return {"ok": False, "why": f"energy window of the {d} edge runs into the next edge"}
     m["t_anchor"] = ta

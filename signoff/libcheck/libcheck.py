@@ -561,14 +561,21 @@ def summary(rep):
     return by
 
 
+def no_kit():
+    """True (after saying `nokit`) when the process kit set up by scripts/kit.sh is not there."""
+    kit = os.environ.get("PDKPATH", "")
+    if not kit or not os.path.isfile(os.path.join(kit, "libs.tech", "ngspice", "spinit")):
+        print("nokit: libcheck needs the process kit (source scripts/kit.sh or run libcheck.sh)", file=sys.stderr)
+        return True
+    return False
+
+
 def main(argv):
     try:
         args = parse_args(argv)
     except SystemExit as e:
         return 0 if e.code == 0 else 2
-    kit = os.environ.get("PDKPATH", "")
-    if not kit or not os.path.isfile(os.path.join(kit, "libs.tech", "ngspice", "spinit")):
-        print("nokit: libcheck needs the process kit (source scripts/kit.sh or run libcheck.sh)", file=sys.stderr)
+    if no_kit():
         return 3
     if not os.path.isfile(args.liberty):
         print(f"libcheck: ERROR: no such Liberty file: {args.liberty}", file=sys.stderr)
@@ -591,7 +598,7 @@ def main(argv):
           f"{dt:.1f} s")
     path = args.report or os.path.join(out, "report_" + os.path.basename(args.liberty) + ".json")
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    tmp = path + ".tmp"
+    tmp = f"{path}.{os.getpid()}.tmp"
     with open(tmp, "w") as f:
         json.dump({"liberty": args.liberty, "rows": rep.rows, "runs": ctx.runs, "copies": ctx.copies,
                    "seconds": dt}, f, indent=0)

@@ -13,9 +13,10 @@ Corners: tt = tt, 25 C, 1.80 V; ss = ss, 100 C, 1.60 V.
 | `verilog_check.sh [V]` | iverilog compile of lamx.v (with/without `USE_POWER_PINS`, `-gspecify -Wall`, any output fails) + exhaustive testbench whose expected values are the `.func` Liberty expressions evaluated in Tcl |
 | `simcheck.sh CELL CORNER NETLIST [OUTDIR]` | transient function + full-swing check, `build/<cell>/sim_<corner>/delays.txt` |
 | `arccheck.sh CORNER [LIB]` | one arc per cell re-simulated by an independent deck of the bench the Liberty's `@bench` lines declare (driver cell + pin capacitor, holder cell) vs its delay and transition tables (5 % or 2 ps) |
-| `libcompare.sh [A B]` | committed `lib/*.lib` vs regenerated `build/lib/*.lib`: time within 1 % or 0.5 ps, other numbers 1 %, structure and text identical |
+| `libcompare.sh [A B]` | committed `lib/*.lib` vs regenerated `build/lib/*.lib` (every corner found there): time within 1 % or 0.5 ps, other numbers 1 %, structure and text identical; limit cases in t21 |
 | `compare_hd.sh CORNER` | our cells vs `sky130_fd_sc_hd__inv_1` and `xor2_1`+`xnor2_1` on the same bench → `build/compare/<corner>.txt` (report only) |
-| `selftest.sh` | shows that every check above fails on a damaged input (13 cases, ~25 s; uses the netlists the library was made from) |
+| `../signoff/specify_check.tcl [-lib LIB] V..` | independent of verilog_write: every specify delay and edge of lamx.v equals the tt Liberty value it names (printed precision) |
+| `selftest.sh` | shows that every check above fails on a damaged input (21 cases, ~30 s; uses the netlists the library was made from) |
 
 Netlist choice (`netlist.sh`): `build/<cell>/ext/<cell>.spice` when it exists, else the hand schematic;
 `LAMX_NETLIST=schematic` forces the schematic. `liberty_write.tcl` refuses results made from the schematic
@@ -35,7 +36,8 @@ The reasons for each choice, and what they bought on real paths, are in `docs/li
   is within 1 % of the index. Where the pin edge is slower than the index even with no capacitor, the entry is
   taken with none: the fastest edge the weakest driver gives ("floored", counted in the Liberty header; a faster
   edge needs a stronger driver, which also makes a pass-transistor input faster, so such entries err slow).
-  Run 1 calibrates on coarse steps; at most `drv_iter` = 5 runs.
+  The first step uses the driver's own slew-against-load curve from the reference copies in the same deck (3 runs
+  as a rule, at most `drv_iter` = 5).
 * **Static side inputs**: held by the output of lamx__inv_1 (`lamx::env::hold`), its input tied to the opposite
   rail. A stiff source (the 400 ohm of the first bench) made the pass-transistor arcs up to 2x optimistic.
 * **Slew mapping**: table index = 20-80 % time **measured at the cell pin**. Liberty: slew thresholds 20/80 %,
@@ -62,7 +64,7 @@ The reasons for each choice, and what they bought on real paths, are in `docs/li
 * **Leakage** (nW): DC power of all sources per input state (DC sources through 400 ohm), `leakage_power`
   with `when`, average as `cell_leakage_power`.
 
-**Run counts** per cell and corner: 4 ngspice runs (max 5) of one deck.
+**Run counts** per cell and corner: 3 ngspice runs (max 5) of one deck.
 
 ## Liberty (liberty_write.tcl)
 
