@@ -303,7 +303,7 @@ proc lamx::lib::bench_text {corner V} {
             pincap "match $dv delay,slew max load $pcl extra_pf [join [lmap c $lamx::env::cap_extra {$n $c}] ,] refs_pf [join [lmap c $lamx::env::cap_refs {$n $c}] ,]" \
             energy_window_ns [$n $win] \
             energy "E = VDD*Q(VPWR) + sum(VDD*Q into inputs ending high) - leakage*window - VDD^2*(C of rising outputs + rise_capacitance of a rising input); entry = E / switching outputs" \
-            leakage "DC power from VDD per input state; cell_leakage_power = average"] {
+            leakage "DC power of all sources per input state (DC sources through [$n $lamx::env::r_drv] ohm); cell_leakage_power = average"] {
         lappend L "   @bench $k = $v"
     }
     return $L

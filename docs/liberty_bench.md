@@ -15,7 +15,7 @@ Written by `char/liberty_write.tcl` from `char/lamx_env.tcl`; read by the indepe
 | `hold` | `cell C` or `r R` | every static input: the output of inverter C with its input tied to the opposite rail; or a DC source through R ohm |
 | `other_load_pf` | number | the capacitance on every output that is not the measured one |
 | `pincap` | `match C delay,slew max load min_load,max_capacitance extra_pf X1,.. refs_pf C1,C2,..` | pin capacitance: the driver C (same input ramp as `drive`, plus each extra capacitor Xi pF on its output) drives the pin, with the side inputs held and every output loaded with, in turn, the smallest load index (`min_load`) and the output's own max_capacitance (`max_capacitance`); in the same deck the driver (same extra capacitor) drives each reference capacitor Ci pF. The pin's capacitance is the reference capacitance with the same 50 %-50 % driver delay (driver input to pin), and the one with the same 20-80 % pin slew, linear between the two bracketing references; the larger of the two (`max`). rise_capacitance: the pin rises; fall_capacitance: it falls. The largest over every side state in which the pin switches an output, every extra capacitor and both loads. `capacitance` = max(rise, fall) |
-| `energy_window_ns` | W | the energy integration window after the edge |
+| `energy_window_ns` | W | the energy integration window: from the start of the driver's input ramp, for W ns |
 | `energy` | text | E = VDD·Q(VPWR) + Σ VDD·Q(into each input that ends high, static inputs included) − leakage(final state)·W − VDD²·(the load of each output that rises + the rise_capacitance of the switching input if it rises); a rise_power / fall_power entry (pJ) = E / (number of outputs that switch), in the arc of each switching output (rise_power if it rises) |
 | `leakage` | text | leakage_power per `when` state: DC power from all sources with the inputs at the state (DC sources through 400 ohm); cell_leakage_power = the average |
 | `netlist C` | repo-relative path | the extracted netlist of cell C (`@bench netlist lamx__inv_1 = build/lamx__inv_1/ext/lamx__inv_1.spice`) |

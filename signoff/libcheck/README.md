@@ -67,18 +67,17 @@ cannot check (other table shapes or timing types, internal_power on inputs) is a
   not depend on the window length — a pass-transistor output passing a weak 1 creeps for a long time).
 * Slew index: the extra capacitor is set per edge so that the pin's lower → upper threshold time ÷ derate
   equals the index. Run 1 (calibration, one copy with both edges, dense steps over the pin edge only)
-  simulates 0 and index/7000 F/s; a linear secant gives the next; run 2 measures it (a one-edge copy). A
+  simulates extra capacitors 0 and index ÷ 7000 s/F; a linear secant gives the next; run 2 measures it. A
   result within 1 % of the index is moved to the exact index with the slope of every quantity to the
   nearest other measurement, else the secant repeats (≤ 5 runs). An index more than 1 % faster than the
   pin edge with no capacitor is measured with none ("floored", as the contract says), in a one-edge copy.
 * Energy: E = VDD·Q(VPWR) + Σ VDD·Q(into inputs ending high, side inputs included) − leakage(final state,
   from the DC copies)·W − VDD²·(load of rising outputs + the simulated rise capacitance of a rising
   input); entry = E / number of outputs that switched. Charge is integrated over exactly W from the edge
-  (the start of the driver's input ramp), the same W the leakage term uses. (Until 20:40 the window ended W
-  after the pin had moved 1 % of VDD, i.e. ≈ 0.1–0.3 ns later; on slow XOR-XNOR edges into 50 fF the
-  output still creeps then, which moved those entries by up to 0.07 fJ / 1 %.) At the window end every
-  output must be within 2 % of VDD of a rail and the pin within 1 %, else that edge's energy (not its
-  timing) is a FAIL.
+  (the start of the driver's input ramp), the same W the leakage term uses. (Until 16 Dec 20:40 the window
+  ended W after the pin had moved 1 % of VDD, ≈ 0.1–0.3 ns later; slow XOR-XNOR outputs into 50 fF still
+  creep then, which moved those entries by up to 0.07 fJ / 1 %.) At the window end every output must be
+  within 2 % of VDD of a rail and the pin within 1 %, else that edge's energy (not its timing) is a FAIL.
 * `pincap = match C KINDS max load LOADS extra_pf X1,… refs_pf C1,…` (the only pincap of the contract;
   C must be the drive cell): per switching pin, side state, load kind and extra capacitor a copy (fixed
   extra capacitor, no slew targeting) where driver C with its drive ramp and Xi on its output drives the
@@ -106,23 +105,25 @@ leakage 0.
 
 ### Run counts (both cells, one corner, nothing cached)
 
-51 points: 27 sampled table points (inv 3, XOR-XNOR 24; each XOR-XNOR arc has one side state, its
-`when`), 10 pin-capacitance copies (inputs × side states × 2 load kinds × 1 extra capacitor), 14
-references; + 6 DC vectors: 3 calibration decks
-(one per slew index) + 3 measurement decks + usually one small later stage = **7 ngspice runs, ≈ 200
-copies**, 62–65 s on 2 cores (tt / ss, 20:28 files). Each run spends ≈ 5 s loading the kit models.
-Decks run 2 at a time (`--jobs`); a small later stage (≤ 24 copies) runs as one deck. Results are cached
+54 points: 27 sampled table points (inv 3, XOR-XNOR 24; each XOR-XNOR arc has one side state, its
+`when`), 10 pin-capacitance copies (inputs × side states × 2 load kinds × 1 extra capacitor), 17
+references; + 6 DC vectors. 3 calibration decks (one per slew index) + 3 measurement decks + usually one
+small later stage = **7 ngspice runs, ≈ 210 copies**, 63–83 s on 2 free cores, 107–150 s when another
+job's ngspice runs share them. Each run spends ≈ 5 s loading the kit models. Decks run 2 at a time (`--jobs`); a small later stage (≤ 24 copies) runs as one deck. Results are cached
 in `OUT/cache/` keyed by the source hash of the simulation code, the netlists' content, the bench (model
 file hash, section, temperature, VDD, drive, hold, loads, window), the Liberty's thresholds and the point
 (cell, pin, side state, slew, loads, fixed extra capacitor): a damaged copy re-simulates only what its
 damage moved (a changed time or capacitance unit moves every table point and the `min_load` copies; a
-changed max_capacitance moves the `max_capacitance` copies).
+changed max_capacitance moves the `max_capacitance` copies). ngspice works on file names private to the
+process and thread (`decks/<tag>.<pid>.<thread>.sp/.raw/.log`, renamed to `<tag>.sp/.log` afterwards),
+and every cache or report file is written to a private `.tmp` and renamed, so two checkers on one run
+folder (a test run started while another is running) cannot read each other's half-written files.
 
 ## Damage suite (`damage.py suite`, run by t25 per Liberty)
 
 A damaged copy (own writer) must make the checker exit 1 with at least one failing check that the
-undamaged base run does not have — so a Liberty that already fails still shows what each damage adds; a pass case must add no failing check (and exit 0 when
-the base passes).
+undamaged base run does not have — so a Liberty that already fails still shows what each damage adds;
+a pass case must add no failing check (and exit 0 when the base passes).
 
 * must fail: ×2 on each entry type (the six tables, rise/fall_capacitance, capacitance, leakage_power
   value, cell_leakage_power); cell_rise/cell_fall, rise/fall_transition swapped on each timing arc in turn;
@@ -139,17 +140,20 @@ the base passes).
   capacitance floor case is reported n/a; at ss no time entry is below 25 ps (2 % = the floor), so the
   time floor case is n/a there (it runs at tt).
 
-## Results (16 Dec 2026, 20:28 files of the final bench: `build/lib/lamx__{tt_025C_1v80,ss_100C_1v60}.lib`)
+## Results (16 Dec 2026, the final bench: `build/lib/lamx__*.lib` of 20:52 = `lib/` of 20:59)
 
-Both corners PASS, 257 checks each, none failing. Worst difference per entry type, tt / ss (largest
-share of the entry's own limit in brackets): cell_rise −0.08 / +0.09 % (4.4 %), cell_fall +0.03 / −0.08 %
-(3.8 %), rise_transition −0.09 / +0.04 % (4.2 %), fall_transition −0.10 / −0.10 % (4.9 %), rise_power
-−0.08 / −0.15 % (4.0 %), fall_power −0.34 / −0.69 % (on −0.32 fJ; 3.5 %), rise/fall_capacitance ≤ 0.09 %
-(4.7 %), leakage 0.00 %. XOR-XNOR pin capacitances come from the `max_capacitance` load and the `slew`
-kind (tt A rise 18.52 fF: delay 15.8 fF, slew 18.52 fF; inv_1 A from `min_load`). max_transition: in-range
-(input slew ≤ A/B's own 0.75 ns, load ≤ 12 fF) XOR/XNOR transitions reach 0.48/0.52 ns (tt), 0.58/0.68 ns
-(ss) against 1 ns; with the 1 ns slew row (the library default) they would reach 1.10–1.20 ns.
-Damage suite: tt 135 cases, ss 131 (time floor case n/a), all as expected.
+Both corners PASS, 257 checks each, none failing (the 20:28 files, 14 references, gave the same).
+Worst difference per entry type, tt / ss (largest share of any entry's own limit in brackets): cell_rise
+−0.09 / +0.04 % (4.4 %), cell_fall +0.04 / +0.09 % (4.4 %), rise_transition −0.08 / −0.03 % (3.9 %),
+fall_transition −0.10 / −0.06 % (3.6 %), rise_power −0.08 / −0.15 % (4.0 %), fall_power −0.33 / −0.49 %
+(inv_1 [3,3], −0.32 fJ at ss; 3.4 %), rise/fall_capacitance ≤ 0.09 % (4.7 %), leakage 0.00 %. The
+XOR-XNOR pin capacitances come from the `max_capacitance` load and the `slew` kind (tt A rise 18.52 fF:
+delay kind 15.8 fF), inv_1 A from `min_load` (slew 2.87 fF, delay 2.37 fF). max_transition, in range =
+input slew ≤ the related input's own max_transition (A/B of the XOR-XNOR: 0.75 ns) and load ≤ 12 fF:
+XOR/XNOR 0.48/0.52 ns (tt), 0.58/0.68 ns (ss) against 1 ns; the 1 ns slew row (the library default) would
+give 1.10–1.20 ns. Damage suite: tt 135 cases, ss 131 (the time-floor case is n/a at ss), all as expected.
 
-t25 (`LIBCHECK_LIBS='build/lib/lamx__*.lib'`, `taskset -c 0,1`, empty cache): see the lead's report of
-20:50 (both corners, check + damage suite).
+t25 (`LIBCHECK_LIBS='build/lib/lamx__*.lib'`, empty cache, both corners, two cores): 5 min 53 s on
+two free cores (`taskset -c 4,5`; checks ss 73 + tt 63 s, damage suites 110 + 108 s); on `taskset -c 0,1`
+11 min 55 s while another job's two ngspice runs were pinned to cores 0 and 1 (7 min 9 s there earlier,
+before the window change, with that job lighter).
