@@ -4,7 +4,7 @@
 # cut (LVS), a device width unlike the schematic (LVS property errors, although netgen still prints a unique match).
 . "$(dirname "$0")/lib.sh"
 c=lamx__xorxnor2_1
-make -s build/$c/layout/$c.gds build/lamx__tap_1/layout/lamx__tap_1.gds
+make -s build/$c/layout/$c.gds build/lamx__tap_1/layout/lamx__tap_1.gds || die "make failed"
 d=$root/build/tests/t15_damage_cells; rm -rf $d; mkdir -p $d
 for k in contact abswap xcut; do bash signoff/damage.sh $c $k $d/$k >/dev/null || die "could not damage ($k)"; done
 # spacing: the gate-2 li1 pad grown down to 0.10 um from the X li1 line (signoff/damage.tcl li1space)

@@ -10,7 +10,7 @@
 # with every copy).
 . "$(dirname "$0")/lib.sh"
 T=$root/build/tests/t21_liberty; rm -rf "$T"; mkdir -p "$T"
-make -s liberty verilog
+make -s liberty verilog || die "make liberty verilog failed"
 bash char/sta_read.sh || die "sta read"
 bash char/libcompare.sh || die "committed Liberty differs from the regenerated one"
 libs=$(ls build/lib/lamx__*.lib) || die "no build/lib/lamx__*.lib"

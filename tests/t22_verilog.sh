@@ -7,7 +7,7 @@
 # passes; rise/fall swapped, polarity flipped, a path removed fail; the other corner's Liberty fails.
 . "$(dirname "$0")/lib.sh"
 T=$root/build/tests/t22_verilog; rm -rf "$T"; mkdir -p "$T"
-make -s verilog
+make -s verilog || die "make verilog failed"
 VCHECK_DIR=$T/vcheck bash char/verilog_check.sh || die "verilog check"
 diff <(grep -v '^\s*//' lib/lamx.v) <(grep -v '^\s*//' build/lib/lamx.v) || die "lib/lamx.v differs from build/lib/lamx.v (run make lib)"
 for v in lib/lamx.v build/lib/lamx.v; do tclsh signoff/specify_check.tcl "$v" > "$T/$(echo $v | tr / _).out" || { cat "$T/$(echo $v | tr / _).out"; die "specify delays of $v"; }

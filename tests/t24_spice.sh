@@ -5,7 +5,7 @@
 # A copy whose XOR-XNOR body has the XOR and XNOR nets traded must fail.
 . "$(dirname "$0")/lib.sh"
 source scripts/kit.sh
-make -s spice
+make -s spice || die "make spice failed"
 cmp -s lib/lamx.spice build/lib/lamx.spice || die "lib/lamx.spice differs from build/lib/lamx.spice (run make lib)"
 d=$root/build/tests/t24; rm -rf $d; mkdir -p $d/ok $d/bad
 # damaged copy: inside the XOR-XNOR body (device lines), the nets XOR and XNOR trade names
