@@ -41,8 +41,10 @@ below, "before").
    using it (16 to 59 fF on the XOR-XNOR) made the driver's delay up to 2x pessimistic. The total charge is
    kept as `pincharge` in the characterisation result and shown beside hd in the datasheet.
 4. **max_capacitance where the model holds.** The XOR and XNOR outputs declare 0.012 pF (about 4 inv_1
-   inputs); the capacitance a driver sees at A or B grows with that load. STA flags a larger load.
-   `liberty_write.tcl` refuses a library whose transitions within max_capacitance pass max_transition.
+   inputs); the capacitance a driver sees at A or B grows with that load. STA flags a larger load. A pass
+   output follows a slow input edge, so A and B declare max_transition 0.75 ns: up to there (and up to
+   max_capacitance) the outputs' transitions stay within the library's 1 ns. `liberty_write.tcl` refuses a
+   library whose transitions within the declared limits pass max_transition (bilinear, as STA reads tables).
 5. **Energy as STA adds it up.** STA charges C_pin*VDD^2 to a rising input net and C_load*VDD^2 to a rising
    output net; the internal energy of an arc is the simulated energy minus exactly those, divided by the
    outputs that switch. The first bench subtracted the input's part in the wrong unit (farads scaled as pF),
@@ -53,7 +55,8 @@ What a single-number NLDM cannot carry, and is therefore a row of UNMET.md with 
   capacitance is the worse state, so the driver's delay into B is pessimistic for the other state.
 - **Pass output into pass input** (the XOR-XNOR driving the XOR-XNOR directly, a parity cascade): each stage
   adds a slow tail that no ramp-shaped table reproduces. The datasheet says not to do it: drive a diffusion
-  input from a restoring output; max_capacitance makes STA flag most such nets.
+  input from a restoring output; STA flags such a net, since the next stage's pin capacitance (18.5 fF at A)
+  is above the XOR-XNOR output's 12 fF max_capacitance.
 - **A load inverter after a slow pass output** switches on the waveform's steep part and its own delay and
   transition come out shorter than a ramp of the same 20-80 % time gives.
 
