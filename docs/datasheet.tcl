@@ -256,6 +256,11 @@ proc lamx::ds::page {cell} {
             [lamx::env::hold_words], the pin capacitance is the worst case for that driver over output loads up to\
             max_capacitance ($mc), and max_capacitance is limited to where STA on chains of our own cells stays\
             near SPICE (signoff/chains; docs/liberty_model.md; the cases that do not are rows of UNMET.md)."
+        if {[dict size [dict get $func max_transition]]} {
+            lappend P ""
+            lappend P "Largest input slew (max_transition): [join [lmap {p t} [dict get $func max_transition] { format "%s %g ns" $p $t }] {, }];\
+                an output that follows its input through a pass device would otherwise pass the library's own limit."
+        }
     } else {
         lappend P "Every input drives transistor gates only; any library output may drive it."
     }
