@@ -3,10 +3,13 @@
 # every logic cell of every lib/lamx__*.lib (both CI corners) re-simulated from the bench in the Liberty's
 # `@bench` header lines (contract docs/liberty_bench.md; a bench kind it does not define is an error):
 # sampled cell_rise/cell_fall/transitions/power, pin capacitance, leakage, function, arc sense/when/
-# related_pin, units, max_transition/max_capacitance; limit 2 % with floors 0.5 ps, 0.05 fF, 0.1 fJ, 2 pW.
+# related_pin, units, max_capacitance, max_transition (every transition STA reads: bilinear over the legal
+# slew x load rectangle; a limit beyond the table is refused); limit 2 % with floors 0.5 ps, 0.05 fF, 0.1 fJ, 2 pW.
 # Damage suite per Liberty: factor 2 per entry type, swaps on every arc, sense/when/related_pin,
 # capacitance min-for-max, units, function; every number +-1 % and a rewritten control pass;
 # one entry just past (2.4 %, 1.2x floor) / just inside (1.6 %, 0.8x floor) each limit, both signs.
+# max_transition: output limit at the interpolated maximum x (1 -/+ 0.002), an input limit bisected to put the
+# boundary 0.2 % over / under, slew / load limits at and 0.1 % beyond the largest index.
 # LIBCHECK_LIBS (a glob) replaces lib/lamx__*.lib, e.g. for Liberty copies that already carry @bench lines.
 . "$(dirname "$0")/lib.sh"
 out=$root/build/tests/t25_libcheck

@@ -125,8 +125,15 @@ def d_scale_cell_leakage(f):
 
 
 def d_every_number(f):
-    """Every characterised number times f: table values, pin capacitances, leakage values, cell leakage."""
+    """Every characterised number times f: table values, pin capacitances, leakage values, cell leakage.
+    Each output's max_transition moves with its transition tables (x f), so the exact max_transition check
+    sees the same ratio (its own limit gates test it; ss XNOR reads 0.993 ns against 1 ns, inside 1 %)."""
     def mk(lib):
+        for c in logic_cells(lib):
+            for o in [p for p in c.groups("pin") if p.attr("direction") == "output"]:
+                lim = _pin_limit(lib, c, o.name, "max_transition")
+                if lim != float("inf"):
+                    _set_pin(c.name, o.name, "max_transition", lim * f)(lib)
         for n in ENTRY_TABLES:
             d_scale_tables(n, f)(lib)
         for n in PIN_CAPS:
@@ -375,12 +382,18 @@ def _identity_gates(lib):
     return out
 
 
+SLEW_VARS = ("input_net_transition", "input_transition_time")   # own list (the Liberty variable names)
+LIMIT_STEP = 0.002           # limit gates: the output max_transition / boundary transition just past / inside
+BISECT_STEPS = 60            # bisection steps for an input max_transition (interval / 2^60: exact to print)
+
+
 def _limit_gates(lib):
-    """max_capacitance at / just over the largest load index; max_transition at / just under the
-    largest in-range transition (own computation from the tables). Each kind is one copy with every output
-    changed (each output's check depends on its own limit only); every output's check is inspected."""
-    dflt = lib.attr("default_max_transition")
-    cap_at, tran_at = [], []
+    """max_capacitance at / just over the largest load index; max_transition at / just under the largest
+    readable transition (own bilinear evaluation of the tables over the legal rectangle); the output with the
+    largest off-grid boundary transition at x (1 -/+ 0.002); an input max_transition raised until that
+    boundary is 0.2 % over / under the output's limit (bisection); a slew / load limit at (pass) and 0.1 %
+    beyond (fail: extrapolated) the largest table index."""
+    cap_at, tran_at, outs = [], [], []
     for c in logic_cells(lib):
         for o in [p for p in c.groups("pin") if p.attr("direction") == "output"]:
             tabs = [(g, t) for g in o.groups("timing") + o.groups("internal_power") for t in g.groups()
@@ -388,29 +401,176 @@ def _limit_gates(lib):
             if not tabs:
                 continue
             cap_at.append((c.name, o.name, min(max(_index(lib, t, 2)) for _, t in tabs)))
-            mc = float(o.attr("max_capacitance")) if o.attr("max_capacitance") else float("inf")
-            worst = 0.0
-            for g, t in tabs:
-                if t.kind not in ("rise_transition", "fall_transition"):
-                    continue
-                rp = [p for p in c.groups("pin") if p.name == g.attr("related_pin")]
-                itr = rp[0].attr("max_transition", dflt) if rp else dflt
-                itr = float(itr) if itr is not None else float("inf")
-                rows = [[float(x) for x in r.replace(",", " ").split()] for r in t.attrs("values")[0].values]
-                for i, sl in enumerate(_index(lib, t, 1)):
-                    for j, cl in enumerate(_index(lib, t, 2)):
-                        if sl <= itr and cl <= mc:
-                            worst = max(worst, rows[i][j])
-            tran_at.append((c.name, o.name, worst))
+            if _tran_tables(lib, c, o):
+                tran_at.append((c.name, o.name, _out_vmax(lib, c, o)[0]))
+                outs.append((c, o))
     out = []
     for attr, items, f_in, f_out, what in (("max_capacitance", cap_at, 1.0, 1.001, "largest load index"),
-                                          ("max_transition", tran_at, 1.0, 0.999, "largest in-range transition")):
+                                          ("max_transition", tran_at, 1.0, 0.999, "largest readable transition")):
         if not items:
             continue
         ids = [f"{c}/{o}/{attr}" for c, o, _ in items]
         out.append((f"limit: every {attr} = {what}", _set_pins(attr, items, f_in), ids, True))
         out.append((f"limit: every {attr} = {what} x {f_out}", _set_pins(attr, items, f_out), ids, False))
+    return out + _boundary_gates(lib, outs) + _range_gates(lib, outs)
+
+
+def _boundary_gates(lib, outs):
+    """Output max_transition at the interpolated boundary maximum x (1 -/+ 0.002); an input max_transition
+    that puts that boundary 0.2 % over / under the output's max_transition."""
+    off = [(c, o, _out_vmax(lib, c, o)) for c, o in outs]
+    off = [(c, o, v) for c, o, v in off if v[1] is not None and not v[1]]   # boundary maximum off the grid
+    if not off:
+        return [("limit: no output whose largest readable transition lies off the table grid", None, None, None)]
+    c, o, (vmax, _, where) = max(off, key=lambda x: x[2][0])
+    ident = f"{c.name}/{o.name}/max_transition"
+    out = []
+    for f, ok in ((1 - LIMIT_STEP, False), (1 + LIMIT_STEP, True)):
+        out.append((f"limit: {ident} = boundary maximum {vmax:.6g} ({where}) x {f:g}",
+                    _set_pin(c.name, o.name, "max_transition", vmax * f), ident, ok))
+    # input raised: the (input, output) pair whose boundary reaches 1.002 x the output's limit first
+    best = None
+    for p in sorted({rp for cc, oo in outs if cc is c for rp, _ in _tran_tables(lib, c, oo)}):
+        for cc, oo in outs:
+            if cc is not c:
+                continue
+            s = _solve_input(lib, c, oo, p, (1 + LIMIT_STEP) * _pin_limit(lib, c, oo.name, "max_transition"))
+            if s is not None and (best is None or s < best[0]):
+                best = (s, p, oo)
+    if best is None:
+        return out + [(f"limit: no input of {c.name} whose max_transition can push an output past its limit",
+                       None, None, None)]
+    s_fail, p, o_hit = best
+    s_pass = [x for x in (_solve_input(lib, c, oo, p, (1 - LIMIT_STEP) * _pin_limit(lib, c, oo.name, "max_transition"))
+                          for cc, oo in outs if cc is c) if x is not None]
+    if not s_pass:
+        return out + [(f"limit: {c.name}/{p}: an output is already within 0.2 % of its limit", None, None, None)]
+    s_pass = min(s_pass)
+    ids_all = [f"{c.name}/{oo.name}/max_transition" for cc, oo in outs if cc is c]
+    out.append((f"limit: {c.name}/{p} max_transition {s_fail:.6g} (boundary of {o_hit.name} = its max_transition x "
+                f"{1 + LIMIT_STEP:g})", _set_pin(c.name, p, "max_transition", s_fail),
+                f"{c.name}/{o_hit.name}/max_transition", False))
+    out.append((f"limit: {c.name}/{p} max_transition {s_pass:.6g} (largest boundary = an output's max_transition x "
+                f"{1 - LIMIT_STEP:g})", _set_pin(c.name, p, "max_transition", s_pass), ids_all, True))
     return out
+
+
+def _range_gates(lib, outs):
+    """Every input max_transition at (pass) / 0.1 % beyond (fail) its largest slew index; every output
+    max_capacitance at / 0.1 % beyond its largest load index; outputs' max_transition at twice the
+    readable maximum so that only the range decides. The max_transition checks are inspected."""
+    ids = [f"{c.name}/{o.name}/max_transition" for c, o in outs]
+    if not outs:
+        return []
+    ins = {}
+    for c, o in outs:
+        for rp, t in _tran_tables(lib, c, o):
+            k = (c.name, rp)
+            ins[k] = min(ins.get(k, float("inf")), t[0][-1])
+    s_top = {k: v for k, v in ins.items()}
+    c_top = {(c.name, o.name): min(t[1][-1] for _, t in _tran_tables(lib, c, o)) for c, o in outs}
+    out = []
+    for what, f_ok, f_bad in (("slew", 1.0, 1.001), ("load", 1.0, 1.001)):
+        if what == "slew":
+            o_lim = [(c.name, o.name, 2 * _out_vmax(lib, c, o, ins_over={k[1]: v for k, v in s_top.items()
+                                                                        if k[0] == c.name})[0]) for c, o in outs]
+            for f, ok in ((f_ok, True), (f_bad, False)):
+                out.append((f"limit: every input max_transition = largest slew index x {f:g} (outputs' limits "
+                             f"2 x readable maximum)", _set_many([("max_transition", (c, p), v * f)
+                                                                  for (c, p), v in s_top.items()] +
+                                                                 [("max_transition", (c, o), v) for c, o, v in o_lim]),
+                             ids, ok))
+        else:
+            o_lim = [(c.name, o.name, 2 * _out_vmax(lib, c, o, mc_over=c_top[(c.name, o.name)])[0]) for c, o in outs]
+            for f, ok in ((f_ok, True), (f_bad, False)):
+                out.append((f"limit: every output max_capacitance = largest load index x {f:g} (max_transition "
+                             f"2 x readable maximum)", _set_many([("max_capacitance", k, v * f)
+                                                                  for k, v in c_top.items()] +
+                                                                 [("max_transition", (c, o), v) for c, o, v in o_lim]),
+                             ids, ok))
+    return out
+
+
+def _set_many(items):
+    def mk(lib):
+        for attr, (cell, pin), val in items:
+            _set_pin(cell, pin, attr, val)(lib)
+        return True
+    return mk
+
+
+def _pin_limit(lib, c, pin, attr):
+    """A pin's limit (Liberty units); max_transition falls back to default_max_transition; inf if none."""
+    p = [x for x in c.groups("pin") if x.name == pin]
+    v = p[0].attr(attr) if p else None
+    if v is None and attr == "max_transition":
+        v = lib.attr("default_max_transition")
+    return float(v) if v is not None else float("inf")
+
+
+def _tran_tables(lib, c, o):
+    """[(related pin, (slews, loads, values[slew][load]))] of an output's transition tables (Liberty units)."""
+    out = []
+    for g in o.groups("timing"):
+        for t in g.groups():
+            if t.kind not in ("rise_transition", "fall_transition") or not t.attrs("values"):
+                continue
+            rows = [[float(x) for x in r.replace(",", " ").split()] for r in t.attrs("values")[0].values]
+            x1, x2 = _index(lib, t, 1), _index(lib, t, 2)
+            tpl = [q for q in lib.groups() if q.name == t.name and q.kind.endswith("template")]
+            v1 = tpl[0].attr("variable_1") if tpl else None
+            if v1 in SLEW_VARS:
+                out.append((g.attr("related_pin"), (x1, x2, rows)))
+            else:
+                out.append((g.attr("related_pin"), (x2, x1, [list(col) for col in zip(*rows)])))
+    return out
+
+
+def _interp(xs, ys, v, x, y):
+    """Own bilinear reading of v[x][y] between the bracketing indices (x, y inside the index ranges)."""
+    i = next((k for k in range(len(xs) - 1) if x <= xs[k + 1]), len(xs) - 2)
+    j = next((k for k in range(len(ys) - 1) if y <= ys[k + 1]), len(ys) - 2)
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    a = v[i][j] + (v[i + 1][j] - v[i][j]) * tx
+    b = v[i][j + 1] + (v[i + 1][j + 1] - v[i][j + 1]) * tx
+    return a + (b - a) * ty
+
+
+def _out_vmax(lib, c, o, ins_over=None, mc_over=None):
+    """(largest readable transition, on_grid, where) of output o over slew [first index, related input's
+    max_transition] x load [first index, max_capacitance]; (None, None, why) when a limit lies beyond the
+    table (extrapolated). Candidates: grid points inside, boundary-line crossings of the grid lines, corner."""
+    mc = mc_over if mc_over is not None else _pin_limit(lib, c, o.name, "max_capacitance")
+    best = (0.0, True, "")
+    for rp, (xs, ys, v) in _tran_tables(lib, c, o):
+        sl = (ins_over or {}).get(rp, _pin_limit(lib, c, rp, "max_transition"))
+        if sl > xs[-1] or mc > ys[-1]:
+            return None, None, f"{rp}: beyond the table"
+        sl, cl = max(sl, xs[0]), max(mc, ys[0])
+        for x in [q for q in xs if q < sl] + [sl]:
+            for y in [q for q in ys if q < cl] + [cl]:
+                val = _interp(xs, ys, v, x, y)
+                if val > best[0]:
+                    best = (val, x in xs and y in ys, f"[{rp}] {x:g} ns, {y:g} pF")
+    return best
+
+
+def _solve_input(lib, c, o, p, target):
+    """Input p's max_transition at which output o's largest readable transition reaches target (bisection
+    between p's present limit and its largest slew index); None when it never does."""
+    top = min(xs[-1] for rp, (xs, _, _) in _tran_tables(lib, c, o) if rp == p) \
+        if any(rp == p for rp, _ in _tran_tables(lib, c, o)) else None
+    if top is None:
+        return None
+    f = lambda s: _out_vmax(lib, c, o, ins_over={p: s})[0]
+    lo, hi = _pin_limit(lib, c, p, "max_transition"), top
+    if lo > hi or f(lo) >= target or f(hi) < target:
+        return None
+    for _ in range(BISECT_STEPS):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f(mid) < target else (lo, mid)
+    return hi
 
 
 def _set_pins(attr, items, f):
@@ -460,9 +620,9 @@ def write_copy(header, lib, maker, path):
     return True
 
 
-def check(path, out, jobs, cells, log):
-    """Run the checker in-process; returns (exit code, {id: ok})."""
-    rep = path + ".report.json"
+def check(path, out, jobs, cells, log, rep=None):
+    """Run the checker in-process; returns (exit code, {id: ok}); report at rep (default path.report.json)."""
+    rep = rep or path + ".report.json"
     argv = [path, "--out", out, "--jobs", str(jobs), "--report", rep, "--quiet"]
     if cells:
         argv += ["--cells"] + cells
@@ -484,7 +644,8 @@ def suite(liberty, outdir, jobs, cells):
     header, lib = L.read(liberty)
     name = os.path.basename(liberty)
     log = lambda s: print(s, flush=True)
-    rc0, base, base_rows = check(liberty, outdir, jobs, cells, os.path.join(outdir, "base.log"))
+    rc0, base, base_rows = check(liberty, outdir, jobs, cells, os.path.join(outdir, "base.log"),
+                                 os.path.join(outdir, f"base_{name}.report.json"))
     f0 = {i for i, ok in base.items() if not ok}
     log(f"base: exit {rc0}, {len(base)} checks, {len(f0)} failing in the undamaged Liberty")
     bad, counts = [], {}

@@ -91,8 +91,35 @@ def check_units(lib, bench, units, rep):
             f"nom_temperature {nt} vs @bench temp_c {bench.temp_c:g}")
 
 
+def bilinear(xs, ys, vals, x, y):
+    """Table value at (x, y) as STA reads it: bilinear between the bracketing indices (x in [xs[0], xs[-1]])."""
+    i = max(k for k in range(len(xs) - 1) if xs[k] <= x) if len(xs) > 1 else 0
+    j = max(k for k in range(len(ys) - 1) if ys[k] <= y) if len(ys) > 1 else 0
+    fx = (x - xs[i]) / (xs[i + 1] - xs[i]) if len(xs) > 1 else 0.0
+    fy = (y - ys[j]) / (ys[j + 1] - ys[j]) if len(ys) > 1 else 0.0
+    i1, j1 = min(i + 1, len(xs) - 1), min(j + 1, len(ys) - 1)
+    return ((1 - fx) * (1 - fy) * vals[i][j] + fx * (1 - fy) * vals[i1][j] +
+            (1 - fx) * fy * vals[i][j1] + fx * fy * vals[i1][j1])
+
+
+def table_max(t, s_hi, c_hi):
+    """(max, slew, load) of the bilinear surface of table t over slew [smallest index, s_hi] x load
+    [smallest index, c_hi] (SI), or None when s_hi / c_hi lie beyond the largest index (extrapolated).
+    Exact: a bilinear surface peaks at a corner of one of its cells cut by the rectangle, i.e. at the
+    grid points inside, the crossings of the boundary lines s = s_hi, c = c_hi with the grid lines, and
+    the corner (s_hi, c_hi). A limit below the smallest index evaluates the smallest index (more, not less)."""
+    if s_hi > t.slews[-1] * (1 + 1e-9) or c_hi > t.loads[-1] * (1 + 1e-9):
+        return None
+    s_hi, c_hi = min(max(s_hi, t.slews[0]), t.slews[-1]), min(max(c_hi, t.loads[0]), t.loads[-1])
+    ss = [s for s in t.slews if s < s_hi] + [s_hi]
+    cs = [c for c in t.loads if c < c_hi] + [c_hi]
+    return max((bilinear(t.slews, t.loads, t.vals, s, c), s, c) for s in ss for c in cs)
+
+
 def check_limits(cell, model, rep, lib):
-    """max_capacitance <= largest load index; in-range transitions <= the output's max_transition."""
+    """max_capacitance <= largest load index; every transition STA can read (bilinear, load <= the
+    output's max_capacitance, slew <= the related input's max_transition) <= the output's max_transition;
+    a limit beyond the table's largest index (extrapolation) is a FAIL."""
     dflt_tr = lib.attr("default_max_transition")
     for o in cell.outs:
         pin = cell.pin[o]
@@ -106,20 +133,29 @@ def check_limits(cell, model, rep, lib):
                 f"max_capacitance {mc_si * 1e15:.6g} fF vs largest load index {top * 1e15:.6g} fF")
         mt = pin.attr("max_transition", dflt_tr)
         mt_si = L.num(mt) * model.units.time if mt is not None else float("inf")
-        worst, where = 0.0, ""
+        worst, where, extra = 0.0, "", []
         for lbl, t in tabs:
             if t.name not in ("rise_transition", "fall_transition"):
+                continue
+            if t.slews != sorted(t.slews) or t.loads != sorted(t.loads) or len(set(t.slews)) < len(t.slews) \
+                    or len(set(t.loads)) < len(t.loads):
+                extra.append(f"{lbl} {t.name}: indices not strictly increasing")
                 continue
             rel = lbl.split("[", 1)[1].split("|")[0].rstrip("]")
             rp = cell.pin.get(rel)
             it = rp.attr("max_transition", dflt_tr) if rp is not None else dflt_tr
             it_si = L.num(it) * model.units.time if it is not None else float("inf")
-            for i, s in enumerate(t.slews):
-                for j, c in enumerate(t.loads):
-                    if s <= it_si * (1 + 1e-9) and c <= mc_si * (1 + 1e-9) and t.vals[i][j] > worst:
-                        worst, where = t.vals[i][j], f"{lbl} {t.name}[{i},{j}]"
-        rep.add(f"{cell.name}/{o}/max_transition", "max_transition", worst <= mt_si * (1 + 1e-9),
-                f"largest in-range transition {worst * 1e9:.6g} ns ({where}) vs max_transition {mt_si * 1e9:.6g} ns")
+            m = table_max(t, it_si, mc_si)
+            if m is None:
+                extra.append(f"{lbl} {t.name} extrapolated: slew limit {it_si * 1e9:.6g} ns (largest index "
+                             f"{t.slews[-1] * 1e9:.6g}), load limit {mc_si * 1e15:.6g} fF (largest index "
+                             f"{t.loads[-1] * 1e15:.6g})")
+            elif m[0] > worst:
+                worst, where = m[0], f"{lbl} {t.name} at {m[1] * 1e9:.6g} ns, {m[2] * 1e15:.6g} fF"
+        ok = not extra and worst <= mt_si * (1 + 1e-9)
+        rep.add(f"{cell.name}/{o}/max_transition", "max_transition", ok,
+                f"largest readable transition {worst * 1e9:.6g} ns ({where}) vs max_transition "
+                f"{mt_si * 1e9:.6g} ns" + (f"; REFUSED: {'; '.join(extra)}" if extra else ""))
 
 
 def check_static_arcs(cell, rep):

@@ -32,7 +32,7 @@ difference), one tagged last line `LIBCHECK PASS|FAIL|ERROR <file>: …`, and a 
 | `leakage_power` per `when`, `cell_leakage_power` | DC power of all sources per input state (inputs on DC sources through 400 Ω, the contract's value); the when-states cover every vector once; cell value against the simulated average and the file's own average | 2 % or 2 pW; identity 1e-4 |
 | units | `time_unit`, `capacitive_load_unit`, `leakage_power_unit`, `voltage_unit` read and applied to every number (energy = cap unit × voltage unit²); `nom_voltage`, `voltage_map`, `nom_temperature` agree with the bench | 1e-6 |
 | `max_capacitance` | ≤ the largest load index of every table of the output | exact |
-| `max_transition` | every transition table value at load ≤ max_capacitance and input slew ≤ the related input's max_transition is ≤ the output's max_transition (pin value, else `default_max_transition`) | exact |
+| `max_transition` | every transition STA can read is ≤ the output's max_transition (pin value, else `default_max_transition`): each rise/fall_transition table read as STA does (bilinear between the bracketing indices) over slew [smallest index, related input's max_transition] × load [smallest index, output's max_capacitance]; the maximum of a bilinear surface over that rectangle lies at a grid point inside it, a crossing of a boundary line (slew = max_transition, load = max_capacitance) with a grid line, or the corner, so those points are evaluated (exact, no sampling). A max_transition beyond the largest slew index or a max_capacitance beyond the largest load index (the table would be extrapolated) is a FAIL | exact |
 
 Arcs without `when` cover every side state (timing: the worst; power: the mean). What the checker
 cannot check (other table shapes or timing types, internal_power on inputs) is a FAIL, never a skip.
@@ -130,13 +130,21 @@ a pass case must add no failing check (and exit 0 when the base passes).
   rise/fall_power swapped on each power arc in turn; timing_sense flipped, `when` inverted, related_pin
   changed on each arc in turn; capacitance := min(rise, fall); output functions swapped; nom_voltage
   +1 %; time_unit, capacitive_load_unit, leakage_power_unit and voltage_unit (the power unit) changed.
-* must pass: a rewritten undamaged copy (control); every characterised number +1 % and −1 %.
+* must pass: a rewritten undamaged copy (control); every characterised number +1 % and −1 % (each
+  output's max_transition moves with it, so the exact max_transition check keeps its ratio: ss XNOR reads
+  0.993 ns against 1 ns, a margin under 1 %; that check has its own limit gates below).
 * gates, one entry moved relative to the checker's own simulated value, that entry's check inspected:
   per quantity (time, capacitance, energy, leakage) an entry where 2 % exceeds the floor at ±2.4 % (fail)
   and ±1.6 % (pass), and an entry where the floor rules at ±1.2× floor (fail) and ±0.8× floor (pass);
   capacitance = max(rise, fall) at +2e-5 (fail) / +5e-6 (pass); cell_leakage_power = average at +2e-4 /
   +5e-5; every max_capacitance = largest load index (pass) / ×1.001 (fail); every max_transition =
-  largest in-range transition (pass) / ×0.999 (fail). No pin capacitance is below 2.5 fF, so the
+  largest readable transition (pass) / ×0.999 (fail), computed by damage.py's own bilinear code; the output
+  whose readable maximum v_max lies off the grid (largest such) at v_max × 0.998 (fail) / × 1.002 (pass);
+  one input's max_transition raised (bisection, 60 steps, on the own bilinear code) until that cell's
+  largest boundary value is an output's limit × 1.002 (fail) / × 0.998 (every output passes); every
+  input max_transition at its largest slew index (pass) / × 1.001 (fail: extrapolated) and every output
+  max_capacitance at its largest load index (pass) / × 1.001 (fail), with the outputs' max_transition at
+  2 × the readable maximum so that only the range decides (max_transition checks inspected). No pin capacitance is below 2.5 fF, so the
   capacitance floor case is reported n/a; at ss no time entry is below 25 ps (2 % = the floor), so the
   time floor case is n/a there (it runs at tt).
 
@@ -151,9 +159,15 @@ XOR-XNOR pin capacitances come from the `max_capacitance` load and the `slew` ki
 delay kind 15.8 fF), inv_1 A from `min_load` (slew 2.87 fF, delay 2.37 fF). max_transition, in range =
 input slew ≤ the related input's own max_transition (A/B of the XOR-XNOR: 0.75 ns) and load ≤ 12 fF:
 XOR/XNOR 0.48/0.52 ns (tt), 0.58/0.68 ns (ss) against 1 ns; the 1 ns slew row (the library default) would
-give 1.10–1.20 ns. Damage suite: tt 135 cases, ss 131 (the time-floor case is n/a at ss), all as expected.
+give 1.10–1.20 ns. Until 16 Dec 22:30 only grid points were checked; read as STA reads it (bilinear up to
+slew 0.75 ns, load 12 fF) the largest readable transition is XOR 0.8817 / XNOR 0.8945 ns (tt), 0.9627 / 0.9929 ns
+(ss), at slew 0.75 ns, 12 fF; still within 1 ns (ss XNOR by 0.7 %). An input max_transition of 0.8735 ns
+(tt) / 0.7607 ns (ss) would put XNOR at 1.002 ns. Damage suite: tt 152 cases, ss 148 (the time-floor case is n/a at ss), all as expected (22:33 run on `lib/`;
+135 / 131 before the max_transition gates).
 
 t25 (`LIBCHECK_LIBS='build/lib/lamx__*.lib'`, empty cache, both corners, two cores): 5 min 53 s on
 two free cores (`taskset -c 4,5`; checks ss 73 + tt 63 s, damage suites 110 + 108 s); on `taskset -c 0,1`
 11 min 55 s while another job's two ngspice runs were pinned to cores 0 and 1 (7 min 9 s there earlier,
 before the window change, with that job lighter).
+With the max_transition gates (16 Dec 22:33, `lib/`, empty cache, `taskset -c 4,5`): 4 min 48 s (checks ss 54 +
+tt 53 s, damage suites 90 + 91 s).
