@@ -119,9 +119,8 @@ proc lamx::env::max_cap {func o} {
     return [lindex $loads end]
 }
 # the side-input holder in words (reports)
-proc lamx::env::hold_words {{drive 0}} {
+proc lamx::env::hold_words {} {
     variable hold
-    if {$drive} { return "the output of $lamx::env::drive" }
     lassign $hold k v
     expr {$k eq "cell" ? "the output of $v" : "$v ohm to a rail"}
 }

@@ -252,7 +252,7 @@ proc lamx::ds::page {cell} {
             Drive [expr {[llength $dins] > 1 ? "them" : "it"}] from a restoring cell output (a CMOS inverter or buffer, at least\
             [expr {$hk eq "cell" ? $hv : "the bench holder"}]), never from another pass-transistor output, a\
             tri-state bus or a primary input without a buffer. The Liberty is made for this: every arc was\
-            characterised with the input driven by [lamx::env::hold_words 1] and the other inputs held by\
+            characterised with the input driven by the output of $lamx::env::drive and the other inputs held by\
             [lamx::env::hold_words], the pin capacitance is the worst case for that driver over output loads up to\
             max_capacitance ($mc), and max_capacitance is limited to where STA on chains of our own cells stays\
             near SPICE (signoff/chains; docs/liberty_model.md; the cases that do not are rows of UNMET.md)."

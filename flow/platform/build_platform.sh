@@ -118,7 +118,8 @@ export IO_PLACER_V ?= met2
 export PDN_TCL ?= $OUT/pdn.tcl
 export LAMX_RAIL_W = $RAIL_W
 export LAMX_RAIL_PITCH = $RAIL_PITCH
-# no tie cells and no buffers: netlists are handed in structurally
+# no tie cells and no buffers yet (UNMET.md row "buffer and tie cells"): netlists are handed in
+# structurally and the resizer's repair steps are off until lamx__buf_* and lamx__conb_1 exist
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
 export GPL_TIMING_DRIVEN = 0
