@@ -217,16 +217,20 @@ proc lamx::reg::json {} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "registry.tcl"} {
+    # the answer is written in one piece at the end: a reader that stops early (`| head -1`) then cannot make a
+    # later write fail with a broken pipe (seen under load: "error writing stdout: broken pipe")
     set rc [catch {
         switch -- [lindex $argv 0] {
-            cells   { foreach c [lamx::reg::cells {*}[lrange $argv 1 end]] { puts $c } }
-            get     { puts [lamx::reg::get {*}[lrange $argv 1 2]] }
-            with    { foreach c [lamx::reg::cells {*}[lrange $argv 2 end]] { if {[llength [lamx::reg::get $c [lindex $argv 1]]]} { puts $c } } }
-            corners { foreach k [lamx::reg::corners] { puts $k } }
-            corner  { puts [lamx::reg::corner {*}[lrange $argv 1 2]] }
-            json    { puts [lamx::reg::json] }
+            cells   { set out [lamx::reg::cells {*}[lrange $argv 1 end]] }
+            get     { set out [list [lamx::reg::get {*}[lrange $argv 1 2]]] }
+            with    { set out {}; foreach c [lamx::reg::cells {*}[lrange $argv 2 end]] { if {[llength [lamx::reg::get $c [lindex $argv 1]]]} { lappend out $c } } }
+            corners { set out [lamx::reg::corners] }
+            corner  { set out [list [lamx::reg::corner {*}[lrange $argv 1 2]]] }
+            json    { set out [list [lamx::reg::json]] }
             default { error "usage: registry.tcl cells [KIND...] | get CELL KEY | with KEY [KIND...] | corners | corner NAME KEY | json" }
         }
     } m]
     if {$rc} { puts stderr $m; exit 2 }
+    fconfigure stdout -buffering full
+    if {[llength $out]} { puts [join $out \n] }
 }
