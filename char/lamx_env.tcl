@@ -4,6 +4,7 @@
 # the ngspice runner and the .meas result parser.  Sourced by lamx_char.tcl, simcheck.tcl,
 # arccheck.tcl, compare_hd.tcl.  Entry points are bash wrappers that source scripts/kit.sh.
 source [file join [file dirname [info script]] .. scripts registry.tcl]
+source [file join [file dirname [info script]] .. scripts kitlib.tcl]
 namespace eval lamx::env {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kit_lib $::env(KIT_LIB)
@@ -214,8 +215,10 @@ proc lamx::env::special_bins {} {
     return $bins
 }
 
-# write .spiceinit and run ngspice in batch; returns stdout text; errors on failure
+# write .spiceinit and run ngspice in batch (the kit's models through scripts/kitlib.tcl); returns stdout text;
+# errors on failure
 proc lamx::env::ngspice {dir deck} {
+    lamx::kitlib::deck $deck
     set fh [open [file join $dir .spiceinit] w]
     puts $fh "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $fh

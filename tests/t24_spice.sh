@@ -75,6 +75,7 @@ foreach ch $checks { append deck "echo VAL [lindex $ch 3] \$&v([lindex $ch 3])\n
 append deck ".endc\n.end\n"
 set f [open $dir/op.sp w]; puts $f $deck; close $f
 set f [open $dir/.spiceinit w]; puts $f "set num_threads=1\nset ngbehavior=hsa"; close $f
+source scripts/kitlib.tcl; lamx::kitlib::deck $dir/op.sp
 if {[catch {exec sh -c "cd $dir && ngspice -b op.sp > op.log 2>&1"}]} {}
 set f [open $dir/op.log]; set log [read $f]; close $f
 set lev {}

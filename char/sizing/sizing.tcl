@@ -3,6 +3,7 @@
 # Every number written to the doc comes from the ngspice runs below; nothing is typed by hand.
 set root  $::env(LAMX_ROOT)
 set klib  $::env(KIT_LIB)
+source $root/scripts/kitlib.tcl
 set out   $root/build/sizing
 set doc   $root/docs/xorxnor2_sizing.md
 set cell  lamx__xorxnor2_1
@@ -82,6 +83,7 @@ proc ngspice {name deck} {
     global out runs
     set dir $out/$name; file mkdir $dir; spiceinit $dir
     set f [open $dir/$name.sp w]; puts -nonewline $f $deck; close $f
+    lamx::kitlib::deck $dir/$name.sp
     incr runs
     if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp >$name.out 2>&1"} err]} {
         puts stderr "sizing: ngspice $name failed ($err); see $dir/$name.out"; exit 1

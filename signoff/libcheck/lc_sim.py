@@ -417,6 +417,16 @@ def _dc_result(ctx, raw, k, cell, spec):
     return {"out": {o: float(_v(raw, f"v(o_{o}_{k})")[0]) for o in outs}, "power": pw}
 
 
+def _fast_models(deck):
+    """The deck's `.lib` of the kit's combined library pointed at the copy that scripts/kitlib.tcl makes for its
+    devices (the kit's own files, its FET models cut to the ones the deck names: identical results, the models
+    load in ~0.3 s instead of ~10 s)."""
+    tool = os.path.join(os.environ.get("LAMX_ROOT", ""), "scripts", "kitlib.tcl")
+    r = subprocess.run(["tclsh", tool, deck], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if r.returncode != 0:
+        raise SimError(f"scripts/kitlib.tcl failed on {deck}: {r.stdout.strip()}")
+
+
 def _run(ctx, tag, text, ncopies):
     """Run one deck. ngspice works on private file names (_private); afterwards the deck and log are moved
     to decks/<tag>.sp/.log (one per tag) and the raw file is read and removed (kept as <tag>.raw with
@@ -426,6 +436,7 @@ def _run(ctx, tag, text, ncopies):
     deck, raw, log = base + ".sp", base + ".raw", base + ".log"
     with open(deck, "w") as f:
         f.write(text)
+    _fast_models(deck)
     t0 = time.time()
     with open(log, "w") as lf:
         rc = subprocess.call(["ngspice", "-b", "-r", raw, deck], stdout=lf, stderr=subprocess.STDOUT,
