@@ -141,7 +141,9 @@ class Core:
                 rails_all += rails
                 r = r - rails
             regs[ld] = r
-        regs[MCON] = regs[MCON].not_interacting(rails_all)
+        # rails cut into trapezoids first: the same interaction, without testing every mcon against one polygon of
+        # thousands of vertices (a kit gallery cell holding a whole library)
+        regs[MCON] = regs[MCON].not_interacting(rails_all.decompose_trapezoids_to_region())
         self.set_regions(regs)
 
     def set_regions(self, regs):
