@@ -1,12 +1,22 @@
 #!/usr/bin/env python3
-"""xor_kit.py OURS.gds [KIT.gds] [--cells a,b] [--show-threshold] : fail if the device core of any cell of OURS is
-too similar to the device core of a kit sky130_fd_sc_hd cell (an exact copy, or a copy with small edits), whatever
-the row height and rails around it.
+"""xor_kit.py OURS.gds [KIT.gds ...] [--cells a,b] [--show-threshold] : fail if the device core of any cell of OURS
+is too similar to the device core of a cell of any kit standard-cell library on this machine (an exact copy, or a
+copy with small edits), whatever the row height and rails around it.
+
+Kit set (default; KIT.gds files given on the command line replace it):
+  - the kit hd library $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, required (missing = nokit,
+    exit 3), read first;
+  - every file named sky130_fd_sc_*.gds or .gds.gz (any case) found by walking $PDK_ROOT and $FLOW_HOME/platforms
+    (symbolic links followed, each real file once), in path order: hd, hdll, hs, ORFS's copies, per-cell GDS files
+    of skywater-pdk, whatever is installed. No library is named in the code but hd.
+  - every cell of each file is a kit cell; a cell whose name and core (all six layers, same coordinates) equal a
+    core already read from an earlier file is read once (ORFS's copy of hd adds only its cells that differ); cells
+    with an empty core are dropped. The report lists each file read and the cores it gave.
 
 Core (identical for our cells and kit cells):
   1. flatten the cell; take the six layers that carry a cell's layout: diff 65/20, poly 66/20, licon 66/44,
      li1 67/20, mcon 67/44, met1 68/20, each merged.
-  2. frame = prBoundary 235/4 if the cell has it, else 236/0 (the prBoundary datatype the kit hd GDS uses),
+  2. frame = prBoundary 235/4 if the cell has it, else 236/0 (the prBoundary datatype the kit GDS files use),
      else areaid.standardc 81/4, else the cell bbox of li1+met1 (a warning is printed).
   3. rails removed: every merged li1 / met1 polygon that touches or crosses the bottom or top frame edge, and every
      li1 / met1 polygon whose x extent spans the full frame width (e.g. the middle rail of double-height cells);
@@ -27,20 +37,20 @@ Similarity measure D (the normalised XOR; 0 = identical, 1 = nothing in common):
       are still found exactly);
     - per shift d from an evaluated anchor a, X(a + d) >= X(a) - sum_L area(ours_L XOR (ours_L moved by d))
       (the symmetric difference is a metric).
-  Areas are computed exactly in integer dbu^2 from the merged shapes cut into rectangles (numpy), and the
-  result of every reported pair is recomputed with KLayout booleans, which must agree to the dbu^2.
+  Areas are computed exactly in integer dbu^2 from the merged shapes cut into rectangles (numpy; a kit core is cut
+  when first compared), and the result of every reported pair is recomputed with KLayout booleans, which must
+  agree to the dbu^2.
   A pair is TOO SIMILAR when D < THRESHOLD = 0.25, i.e. the two cores share three quarters or more of the
   union of their drawn diff/poly/licon/li1/mcon/met1 area after the best alignment. Why 0.25 (docs/xor_kit.md;
-  tests t30 / t31 re-measure it): traced kit cores with one 5 nm edit, one added met1 shape or a 5 nm shift score
-  D <= 0.03; our own cells score D >= 0.51 against every hd cell (the nearest: our inv_1 vs hd inv_1, an inverter
-  leaves little freedom). 0.25 is about half-way: a trace must change a quarter of its union (nine times the
-  largest such edit) to pass, and our nearest cell is twice the threshold away. Half of the hd cells have an hd
-  sibling they were derived from (drive / lpflow variants) below 0.25.
-Exit 0 = no pair below the threshold, 1 = at least one, 2 = usage / input error, 3 = kit GDS missing.
+  tests t30 / t31 re-measure it): kit cores of hd, hs and hdll copied or traced with one 5 nm edit, one added met1
+  shape or a 5 nm shift score D <= 0.03; our own cells score D >= 0.38 against every kit cell (the nearest: our
+  inv_1 vs hs inv_1, an inverter leaves little freedom). A trace must change a quarter of its union (about nine
+  times the largest such edit) to pass; our nearest cell is 1.5 times the threshold away.
+Exit 0 = no pair below the threshold, 1 = at least one, 2 = usage / input error, 3 = a kit GDS missing (nokit).
 Called through signoff/xor_kit.sh (which checks the kit first). Importable: tests/cases/xor_kit/make_fake.py uses
-Core, kit_cores(), nearest() to build damaged copies that land just on each side of THRESHOLD.
+Core, kit_paths(), load_kits(), nearest() to build damaged copies that land just on each side of THRESHOLD.
 """
-import sys, os, time, argparse
+import sys, os, re, time, argparse
 
 try:
     import klayout.db as db
@@ -62,6 +72,10 @@ ORIENTS = [("R0", db.Trans.R0), ("MX", db.Trans.M0), ("MY", db.Trans.M90), ("R18
 
 class InputError(Exception):
     """bad input: reported as an error, exit 2"""
+
+
+class NoKit(Exception):
+    """a kit GDS is missing: reported with "nokit", exit 3"""
 
 
 def load(path):
@@ -95,31 +109,34 @@ def overlap(a, b, vs):
     vx, vy = vs[:, 0, None, None], vs[:, 1, None, None]
     w = np.minimum(a[None, :, None, 2] + vx, b[None, None, :, 2]) - np.maximum(a[None, :, None, 0] + vx, b[None, None, :, 0])
     h = np.minimum(a[None, :, None, 3] + vy, b[None, None, :, 3]) - np.maximum(a[None, :, None, 1] + vy, b[None, None, :, 1])
-    return (np.clip(w, 0, None) * np.clip(h, 0, None)).sum(axis=(1, 2))
+    return (np.maximum(w, 0) * np.maximum(h, 0)).sum(axis=(1, 2))
 
 
 class Core:
-    """Device core of one cell: merged regions per layer (rails removed) in the layout's dbu, their rectangles and
-    areas (dbu^2), the diff+poly bbox and the all-layer bbox. regs= builds a core from given regions instead."""
+    """Device core of one cell: merged regions per layer (rails removed) in the layout's dbu, their rectangles (cut
+    when first used: most kit cores are never compared) and areas (dbu^2), the diff+poly bbox and the all-layer bbox.
+    regs= builds a core from given regions instead."""
 
     def __init__(self, ly=None, cell=None, name=None, regs=None, frame_src="given"):
         self.name = name or cell.name
         self.removed = 0
+        self.kit = ""             # the kit file label (kit#N) of a kit core; "" for ours
         if regs is not None:
             self.frame_src = frame_src
             self.set_regions(regs)
             return
 
-        def region(ld):
+        def region(ld, merge=True):
             li = ly.find_layer(*ld)
             r = db.Region() if li is None else db.Region(cell.begin_shapes_rec(li))
-            r.merge()
+            if merge:
+                r.merge()
             return r
 
         self.frame_src = None
         frame = db.Box()
         for ld, what in FRAME_LAYERS:
-            fr = region(ld)
+            fr = region(ld, merge=False)       # only its bbox is used
             if not fr.is_empty():
                 frame, self.frame_src = fr.bbox(), what
                 break
@@ -149,12 +166,19 @@ class Core:
     def set_regions(self, regs):
         """(re)set the core regions (merged); rectangles, areas and anchor bboxes follow"""
         self.regs = {ld: regs[ld].merged() for ld in LAYERS}
-        self.rects = {ld: rects_of(self.regs[ld], f"{self.name} {LAYER_NAMES[ld]}") for ld in LAYERS}
+        self._rects = None
         self.area = {ld: self.regs[ld].area() for ld in LAYERS}
         self.dp_bbox = self.regs[DIFF].bbox() + self.regs[POLY].bbox()
         self.all_bbox = db.Box()
         for ld in LAYERS:
             self.all_bbox += self.regs[ld].bbox()
+
+    @property
+    def rects(self):
+        """{layer: (n, 4) int64 boxes} of the core, cut on first use"""
+        if self._rects is None:
+            self._rects = {ld: rects_of(self.regs[ld], f"{self.name} {LAYER_NAMES[ld]}") for ld in LAYERS}
+        return self._rects
 
     def empty(self):
         return self.all_bbox.empty()
@@ -249,12 +273,109 @@ def best_alignment(oriented, k, limit):
     return d_of(x, s), oo, dx, dy, x, evals
 
 
-def kit_cores(path):
-    """kit layout, its Core list (cells with an empty core dropped), and the names of cells without a frame"""
-    kit = load(path)
-    cores = [Core(kit, c) for c in kit.each_cell()]
-    noframe = [c.name for c in cores if not c.frame_src.startswith(("prBoundary", "areaid"))]
-    return kit, [c for c in cores if not c.empty()], noframe
+KIT_FILE = re.compile(r"^sky130_fd_sc_.*\.gds(\.gz)?$", re.IGNORECASE)   # a kit standard-cell library GDS
+HD_REL = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"                # the required hd GDS, under $PDK_ROOT/$PDK
+
+
+def hd_path():
+    """the kit hd GDS the check requires: $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"""
+    return os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), os.environ.get("PDK", "sky130A"), HD_REL)
+
+
+def kit_roots():
+    """the folders searched for kit GDS files: $PDK_ROOT and $FLOW_HOME/platforms, with a note for each one unset"""
+    roots, notes = [], []
+    for var, sub in (("PDK_ROOT", ""), ("FLOW_HOME", "platforms")):
+        if not os.environ.get(var):
+            notes.append(f"{var} not set: ${var}/{sub} not searched")
+            continue
+        d = os.path.normpath(os.path.join(os.environ[var], sub))
+        if os.path.isdir(d):
+            roots.append(d)
+        else:
+            notes.append(f"{d} is not a folder: not searched")
+    return roots, notes
+
+
+def discover_kits(roots):
+    """every file named sky130_fd_sc_*.gds (or .gds.gz, any case) under the folders roots, symbolic links followed,
+    each real file once (first path in sorted order)"""
+    found, seen_dirs, seen_files = [], set(), set()
+    for root in roots:
+        for d, dirs, files in os.walk(root, followlinks=True):
+            real = os.path.realpath(d)
+            if real in seen_dirs:
+                dirs[:] = []
+                continue
+            seen_dirs.add(real)
+            dirs.sort()
+            for f in sorted(files):
+                path = os.path.join(d, f)
+                if KIT_FILE.match(f) and os.path.isfile(path) and os.path.realpath(path) not in seen_files:
+                    seen_files.add(os.path.realpath(path))
+                    found.append(path)
+    return found
+
+
+def same_core(a, b):
+    """True when two cores have equal regions on every layer (same coordinates, no alignment)"""
+    return a.area == b.area and all((a.regs[ld] ^ b.regs[ld]).is_empty() for ld in LAYERS)
+
+
+class KitFile:
+    """one kit GDS: its layout, and the cores it adds to the kit set (cells with an empty core, and cells whose name
+    and core equal a core already read from an earlier file, are counted, not kept)"""
+
+    def __init__(self, path, number, by_name):
+        self.path, self.number, self.label = path, number, f"kit#{number}"
+        self.layout = load(path)
+        self.cells = self.layout.cells()
+        self.cores, self.empty, self.dups, self.noframe = [], 0, 0, []
+        for c in self.layout.each_cell():
+            k = Core(self.layout, c)
+            k.kit = self.label
+            if not k.frame_src.startswith(("prBoundary", "areaid")):
+                self.noframe.append(k.name)
+            if k.empty():
+                self.empty += 1
+            elif any(same_core(k, o) for o in by_name.get(k.name, [])):
+                self.dups += 1
+            else:
+                by_name.setdefault(k.name, []).append(k)
+                self.cores.append(k)
+
+    def summary(self):
+        """one report line: file, cells read, cores kept, and why the others were dropped"""
+        return (f"{self.label} {self.path}: {self.cells} cells -> {len(self.cores)} cores "
+                f"({self.empty} empty, {self.dups} duplicates: name and core as in an earlier file)")
+
+
+def load_kits(paths):
+    """the KitFile of every path, in order (the first file of a duplicated cell keeps it); all must share one dbu"""
+    by_name, kits = {}, []
+    for i, p in enumerate(paths):
+        kits.append(KitFile(p, i + 1, by_name))
+        if abs(kits[-1].layout.dbu - kits[0].layout.dbu) > 1e-12:
+            raise InputError(f"database unit of {p} ({kits[-1].layout.dbu}) differs from {paths[0]}'s "
+                             f"({kits[0].layout.dbu})")
+    return kits
+
+
+def kit_paths(given):
+    """the kit GDS files to read: those given, else the required hd GDS and every discovered one (hd first).
+    Returns (paths, folders searched, notes on folders not searched); raises NoKit when a given file or the hd GDS
+    is missing"""
+    if given:
+        missing = [p for p in given if not os.path.isfile(p)]
+        if missing:
+            raise NoKit(f"kit GDS not found: {' '.join(missing)}")
+        return list(given), [], []
+    hd = hd_path()
+    if not os.path.isfile(hd):
+        raise NoKit(f"kit GDS not found: {hd}")
+    roots, notes = kit_roots()
+    rest = [p for p in discover_kits(roots) if os.path.realpath(p) != os.path.realpath(hd)]
+    return [hd] + rest, roots, notes
 
 
 def nearest(o, kcores, step, threshold):
@@ -297,27 +418,43 @@ def describe(row, dbu):
         union = (oo.area[ld] + k.area[ld] + per[ld]) / 2.0
         parts.append(f"{LAYER_NAMES[ld]}={'-' if union == 0 else f'{per[ld] / union:.3f}'}")
     return (f"D={dval:.5f} vs {k.name} {oo.oname} shift=({dx * dbu:.3f},{dy * dbu:.3f}) "
-            f"[XOR/OR per layer: {' '.join(parts)}]")
+            f"[XOR/OR per layer: {' '.join(parts)}] {k.kit}").rstrip()
 
 
-def run(ours_path, kit_path, only):
-    """check every (selected) cell of ours_path against the kit; print the report; return the exit status"""
+def report_kits(kits, roots, notes):
+    """print where kit GDS files were looked for, each file read and the cores it gave; return all cores"""
+    if roots:
+        print(f"xor_kit: kit GDS: the hd library {hd_path()} and every sky130_fd_sc_*.gds under {' '.join(roots)}")
+    for n in notes:
+        print(f"xor_kit: WARNING: {n}")
+    for k in kits:
+        print(f"xor_kit: {k.summary()}")
+    noframe = sum(len(k.noframe) for k in kits)
+    if noframe:
+        print(f"xor_kit: WARNING: {noframe} kit cells without a boundary layer (frame = li1+met1 bbox)")
+    return [c for k in kits for c in k.cores]
+
+
+def run(ours_path, kit_files, only, roots=(), notes=()):
+    """check every (selected) cell of ours_path against the cores of kit_files; print the report; return the exit
+    status"""
     t0 = time.time()
     ours = load(ours_path)
-    kit, kcores, noframe = kit_cores(kit_path)
-    if abs(ours.dbu - kit.dbu) > 1e-12:
-        raise InputError(f"database unit of {ours_path} ({ours.dbu}) differs from the kit's ({kit.dbu})")
     our_cells = [c for c in ours.each_cell() if not only or c.name in only]
     if only - set(c.name for c in our_cells):
         raise InputError(f"cells not in {ours_path}: {sorted(only - set(c.name for c in our_cells))}")
     if not our_cells:
         raise InputError(f"no cells in {ours_path}")
-    if noframe:
-        print(f"xor_kit: WARNING: {len(noframe)} kit cells without a boundary layer (frame = li1+met1 bbox)")
-    step = int(round(GRID_UM / kit.dbu))
-    print(f"xor_kit: {len(our_cells)} cells of {os.path.basename(ours_path)} vs {len(kcores)} kit cores; "
-          f"D = min over R0/MX/MY/R180 x 8 corner anchors x {(2 * SHIFT_STEPS + 1) ** 2} shifts of "
-          f"sum XOR / sum OR on {'/'.join(LAYER_NAMES[ld] for ld in LAYERS)}; too similar when D < {THRESHOLD}")
+    kits = load_kits(kit_files)
+    dbu = kits[0].layout.dbu
+    if abs(ours.dbu - dbu) > 1e-12:
+        raise InputError(f"database unit of {ours_path} ({ours.dbu}) differs from the kit's ({dbu})")
+    kcores = report_kits(kits, roots, notes)
+    step = int(round(GRID_UM / dbu))
+    print(f"xor_kit: {len(our_cells)} cells of {os.path.basename(ours_path)} vs {len(kcores)} kit cores from "
+          f"{len(kits)} kit GDS files; D = min over R0/MX/MY/R180 x 8 corner anchors x {(2 * SHIFT_STEPS + 1) ** 2} "
+          f"shifts of sum XOR / sum OR on {'/'.join(LAYER_NAMES[ld] for ld in LAYERS)}; too similar when "
+          f"D < {THRESHOLD}")
     all_hits, tot = [], {"pairs": 0, "pruned_area": 0, "evals": 0}
     for oc in our_cells:
         o = Core(ours, oc)
@@ -327,12 +464,12 @@ def run(ours_path, kit_path, only):
         hits, best, st = nearest(o, kcores, step, THRESHOLD)
         for kk in tot:
             tot[kk] += st[kk]
-        near = "none" if best is None else describe(best, kit.dbu)
+        near = "none" if best is None else describe(best, dbu)
         print(f"  {o.name:30s} frame={o.frame_src} rails_removed={o.removed} pairs={st['pairs']} "
               f"pruned_by_area={st['pruned_area']} alignments={st['evals']} nearest: {near}")
         all_hits += [(o, h) for h in hits]
     for o, h in all_hits:
-        print(f"xor_kit: TOO SIMILAR: our cell {o.name} {describe(h, kit.dbu)} < {THRESHOLD}")
+        print(f"xor_kit: TOO SIMILAR: our cell {o.name} {describe(h, dbu)} < {THRESHOLD}")
     print(f"xor_kit: {tot['pairs']} pairs compared, {tot['pruned_area']} skipped by the area bound, "
           f"{tot['evals']} alignments evaluated, {time.time() - t0:.1f} s")
     print(f"xor_kit: {'FAIL' if all_hits else 'PASS'}: {len(all_hits)} pair(s) with D < {THRESHOLD}")
@@ -342,30 +479,32 @@ def run(ours_path, kit_path, only):
 def main():
     ap = argparse.ArgumentParser(
         description="Compare the device core (diff/poly/licon/li1/mcon/met1 without rails) of every cell in OURS.gds "
-                    "with every kit sky130_fd_sc_hd cell: D = min normalised XOR over orientations and shifts; "
-                    f"exit 1 if any D < {THRESHOLD}.")
+                    "with every cell of every kit standard-cell library on this machine: D = min normalised XOR over "
+                    f"orientations and shifts; exit 1 if any D < {THRESHOLD}. Exit 0 pass, 1 too similar, "
+                    "2 input error, 3 nokit.")
     ap.add_argument("ours", nargs="?", help="our GDS (all cells in it are checked)")
-    ap.add_argument("kit", nargs="?", default=None,
-                    help="kit GDS (default $PDK_ROOT/$PDK/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds)")
+    ap.add_argument("kits", nargs="*", metavar="KIT.gds",
+                    help="kit GDS files to compare with, instead of the default: the required "
+                         f"$PDK_ROOT/$PDK/{HD_REL} and every sky130_fd_sc_*.gds(.gz) found under $PDK_ROOT and "
+                         "$FLOW_HOME/platforms (cells equal in name and core to one read before are read once)")
     ap.add_argument("--cells", default="", help="comma list: only check these cells of OURS (default: all)")
     ap.add_argument("--show-threshold", action="store_true", help="print the threshold and exit")
-    a = ap.parse_args()
+    a = ap.parse_intermixed_args()
     if a.show_threshold:
         print(THRESHOLD)
         return 0
     if not a.ours:
         ap.print_usage(sys.stderr)
         return 2
-    kitpath = a.kit or os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), os.environ.get("PDK", "sky130A"),
-                                    "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
     if not os.path.isfile(a.ours):
         print(f"xor_kit: ERROR: our GDS not found: {a.ours}", file=sys.stderr)
         return 2
-    if not os.path.isfile(kitpath):
-        print(f"nokit: kit GDS not found: {kitpath}", file=sys.stderr)
-        return 3
     try:
-        return run(a.ours, kitpath, set(c for c in a.cells.split(",") if c))
+        paths, roots, notes = kit_paths(a.kits)
+        return run(a.ours, paths, set(c for c in a.cells.split(",") if c), roots, notes)
+    except NoKit as e:
+        print(f"nokit: {e}", file=sys.stderr)
+        return 3
     except InputError as e:
         print(f"xor_kit: ERROR: {e}", file=sys.stderr)
         return 2
