@@ -13,7 +13,8 @@ if [ $# -lt 1 ] || [ "$1" = "--help" ] || [ "$1" = "-h" ]; then
   echo "usage: $(basename "$0") OURS.gds [KIT.gds ...] [--cells a,b]"
   echo "  our cells vs every cell of every kit sky130_fd_sc_* GDS (default: $HD_DIR/gds/sky130_fd_sc_hd.gds, required,"
   echo "  and every sky130_fd_sc_*.gds(.gz) under \$PDK_ROOT and \$FLOW_HOME/platforms; KIT.gds given replace them)."
-  echo "  Exit 0 pass, 1 a cell too similar (D < $("${PYTHON_EXE:-python3}" "$HERE/xor_kit.py" --show-threshold 2>/dev/null)), 2 input error, 3 nokit."
+  thr=$("${PYTHON_EXE:-python3}" "$HERE/xor_kit.py" --show-threshold 2>/dev/null)
+  echo "  Exit 0 pass, 1 a cell too similar (D < $thr), 2 input error, 3 nokit."
   [ $# -lt 1 ] && exit 2 || exit 0
 fi
 exec "${PYTHON_EXE:-python3}" "$HERE/xor_kit.py" "$@"

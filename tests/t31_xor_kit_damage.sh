@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# t31 xor_kit damage: signoff/xor_kit.sh must catch kit cells of every kit library on this machine, copied or traced
+# t31 xor_kit damage: signoff/xor_kit.sh must catch cells of the kit libraries hd, hs and hdll, copied or traced
 # into our 3.33 um frame: hd (exact xor2_1 / inv_1 / inv_1 mirrored MY; one li1 shape grown 0.005 um, one met1 strap
 # added, core li1 moved 0.005 um, whole core moved 0.005 um, one li1 shape removed), hs (renamed copies in R0, MX and
 # R180; one li1 shape grown 0.005 um), hdll (exact traces in R0 and MY; whole core moved 0.005 um), each reported
@@ -7,7 +7,7 @@
 # sized so D lands just below the threshold, caught, while the same sheet one grid step wider (D just at/above)
 # passes. With one KIT.gds given (hs) only that file is read and its copies are still caught. Inputs come from
 # tests/cases/xor_kit/make_fake.py (kit GDS read at run time, never committed). Prints the threshold's reason: the
-# largest D among the near copies vs the smallest D of our own cells. 5 tool runs, ~45 s.
+# largest D among the near copies vs the smallest D of our own cells. 5 tool runs, ~55 s on a loaded machine.
 . "$(dirname "$0")/lib.sh"
 source scripts/kit.sh
 d=build/tests/t31_xor_kit_damage; rm -rf $d; mkdir -p $d

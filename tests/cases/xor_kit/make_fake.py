@@ -29,8 +29,9 @@ Copy: the kit cell flattened and renamed, transformed in place (its frame kept),
 Trace: the kit rails (li1/met1 polygons crossing the frame's bottom / top edge) are removed, the core moved up by
 (3.33 - kit row height)/2, the rail fingers (source straps) kept and lengthened to the new rails, new rails drawn
 (li1 0.17 and met1 0.48 centred on y=0 and y=3.33, rail mcons kept at their x), prBoundary 235/4 = (0,0)-(w,3.33).
-The sheet: one met1 rectangle as tall as the core's all-layer bbox (but 0.005 um off our met1 rails), from its left
-edge, width stepped in 0.005 um (the grid); D is computed with signoff/xor_kit.py against every kit cell (the tool's own measure).
+The sheet: one met1 rectangle as tall as the core's all-layer bbox (but 0.005 um off the met1 rails), from its left
+edge, width stepped in 0.005 um (the grid); D is computed with signoff/xor_kit.py against every kit cell (the
+tool's own measure).
 """
 import sys, os
 import klayout.db as db
@@ -79,9 +80,9 @@ def trace(name, orient="R0"):
     kit, c, fr = kit_cell(name)
     if fr.left != 0 or fr.bottom != 0:
         sys.exit(f"make_fake: {name} frame {fr} does not start at (0,0)")
-    w, H_KIT = fr.width(), fr.height()
-    DY = (H_OURS - H_KIT) // 2
-    edges = db.Region([db.Box(0, 0, w, 1), db.Box(0, H_KIT - 1, w, H_KIT)])
+    w, h_kit = fr.width(), fr.height()
+    dy = (H_OURS - h_kit) // 2
+    edges = db.Region([db.Box(0, 0, w, 1), db.Box(0, h_kit - 1, w, h_kit)])
     regs, core, rails_all = {}, {}, db.Region()
     for ld in X.LAYERS:
         li = kit.find_layer(*ld)
@@ -91,28 +92,28 @@ def trace(name, orient="R0"):
             h = RAIL_HALF[ld]
             rails = r.interacting(edges)
             rails_all += rails
-            core[ld] = (r - rails).moved(0, DY)
-            fingers = rails - db.Region([db.Box(-U, -U, w + U, h), db.Box(-U, H_KIT - h, w + U, H_KIT + U)])
+            core[ld] = (r - rails).moved(0, dy)
+            fingers = rails - db.Region([db.Box(-U, -U, w + U, h), db.Box(-U, h_kit - h, w + U, h_kit + U)])
             fingers.merge()
-            r = core[ld] + fingers.moved(0, DY)
+            r = core[ld] + fingers.moved(0, dy)
             for p in (fingers & db.Region(db.Box(0, h, w, h + 1))).each():
-                r.insert(db.Box(p.bbox().left, h, p.bbox().right, h + DY))
-            for p in (fingers & db.Region(db.Box(0, H_KIT - h - 1, w, H_KIT - h))).each():
-                r.insert(db.Box(p.bbox().left, H_KIT - h + DY, p.bbox().right, H_OURS - h))
+                r.insert(db.Box(p.bbox().left, h, p.bbox().right, h + dy))
+            for p in (fingers & db.Region(db.Box(0, h_kit - h - 1, w, h_kit - h))).each():
+                r.insert(db.Box(p.bbox().left, h_kit - h + dy, p.bbox().right, H_OURS - h))
             r.insert(db.Box(0, -h, w, h))
             r.insert(db.Box(0, H_OURS - h, w, H_OURS + h))
         elif ld == X.MCON:
             continue
         else:
-            core[ld] = r.moved(0, DY)
+            core[ld] = r.moved(0, dy)
             r = core[ld].dup()
         regs[ld] = r
     li = kit.find_layer(*X.MCON)
     m = db.Region() if li is None else db.Region(c.begin_shapes_rec(li))
     onrail = m.interacting(rails_all)
-    core[X.MCON] = (m - onrail).moved(0, DY)
-    top = onrail & db.Region(db.Box(-U, H_KIT // 2, w + U, H_KIT + U))
-    regs[X.MCON] = core[X.MCON] + (onrail - top) + top.moved(0, H_OURS - H_KIT)
+    core[X.MCON] = (m - onrail).moved(0, dy)
+    top = onrail & db.Region(db.Box(-U, h_kit // 2, w + U, h_kit + U))
+    regs[X.MCON] = core[X.MCON] + (onrail - top) + top.moved(0, H_OURS - h_kit)
     t = ORIENT[orient](w, H_OURS)
     regs = {ld: r.transformed(t) for ld, r in regs.items()}
     core = {ld: r.transformed(t) for ld, r in core.items()}
