@@ -29,7 +29,7 @@ COMMON  := template/lamx_template.tcl cells/lamx_draw.tcl cells/build_cell.tcl s
 BENCH   := char/char.sh char/lamx_char.tcl char/lamx_env.tcl scripts/registry.tcl char/corners.txt \
            build/$(DRIVE)/ext/$(DRIVE).spice
 
-.PHONY: all lib views layouts ext liberty verilog spice sims compares physchecks datasheets check cell refs clean kit
+.PHONY: all lib views layouts ext liberty verilog spice sims compares physchecks datasheets figures check cell refs clean kit
 all: views
 
 kit:
@@ -127,7 +127,12 @@ lib: views datasheets refs
 	cp build/lib/lamx.v lib/lamx.v
 	cp build/lib/lamx.spice lib/lamx.spice
 	bash docs/template.sh > docs/template.md
+	bash docs/figures.sh
 	@echo "lib/ and docs/ refreshed"
+
+# the docs' generated figures (docs/figures.tcl) from the committed lib/, datasheets and UNMET.md, without a rebuild
+figures:
+	bash docs/figures.sh
 
 refs:
 	bash scripts/refs.sh

@@ -40,3 +40,26 @@ done < <(sed -n 's/^  \(lamx__[^ ]*\) .* nearest: D=\([0-9.]*\) vs \([^ ]*\) .*/
 min=$(sed -n 's/.* nearest: D=\([0-9.]*\) .*/\1/p' <<<"$out" | sort -g | head -1)
 nk=$(wc -l < $d/read.txt)
 result "xor_kit lamx.gds: $ncells cells vs $ncores cores of $nk kit GDS files, smallest nearest-kit D $min >= threshold $thr"
+# docs/xor_kit.md states these measurements ("why 0.25", row of our cells, and the kit set table): each must be what
+# this run measured (D to 3 decimals, the kit files' counts).  doc_ok DOC: 0 when DOC states them all
+doc_ok() {
+  local row cell dval kitc lib want n path ncell nkept nempty ndup
+  row=$(grep '^| our cells, nearest kit cell' "$1") || { echo "$1 has no row of our cells' nearest D"; return 1; }
+  while read -r cell dval kitc; do
+    lib=$(sed 's/^sky130_fd_sc_\([a-z]*\)__.*/\1/' <<<"$kitc"); want="${cell#lamx__} vs $lib ${kitc#sky130_fd_sc_*__} $(printf %.3f "$dval")"
+    grep -qF "$want" <<<"$row" || { echo "$1: the row of our cells does not say '$want' (this run's measure)"; return 1; }
+  done < <(sed -n 's/^  \(lamx__[^ ]*\) .* nearest: D=\([0-9.]*\) vs \([^ ]*\) .*/\1 \2 \3/p' <<<"$out")
+  while read -r n path ncell nkept nempty ndup; do
+    grep -qE "^\| kit#$n \`.*\` .*\| $ncell \| $nkept \| $nempty \| $ndup \|" "$1" || { echo "$1 kit set table: kit#$n ($path) is $ncell cells, $nkept cores kept, $nempty empty, $ndup duplicates in this run"; return 1; }
+  done < <(sed -n 's/^xor_kit: kit#\([0-9]*\) \([^:]*\): \([0-9]*\) cells -> \([0-9]*\) cores (\([0-9]*\) empty, \([0-9]*\) duplicates.*/\1 \2 \3 \4 \5 \6/p' <<<"$out")
+}
+doc_ok docs/xor_kit.md || die "docs/xor_kit.md states other figures than this run measured"
+# the same check on copies: our nearest D moved by 0.001, a kit file's core count moved by 1 (each must fail)
+sed -E '/^\| our cells, nearest kit cell/s/ (0\.[0-9]{3})([;|])/ X\1\2/' docs/xor_kit.md | awk '{ if (!d && match($0, / X0\.[0-9][0-9][0-9]/)) { v=substr($0, RSTART+2, 5); $0=substr($0, 1, RSTART) sprintf("%.3f", v+0.001) substr($0, RSTART+RLENGTH); d=1 } gsub(/ X0\./, " 0."); print }' > $d/doc_d.md
+sed -E '0,/^\| kit#1 /s/^(\| kit#1 .*\| [0-9]+ \| )([0-9]+)( \|.*)$/echo "\1$((\2+1))\3"/e' docs/xor_kit.md > $d/doc_n.md
+for c in doc_d doc_n; do
+  ! cmp -s docs/xor_kit.md $d/$c.md || die "could not make the $c copy of docs/xor_kit.md"
+  doc_ok $d/$c.md > $d/$c.out && die "a copy of docs/xor_kit.md with one figure moved ($c) passed"
+  result "caught: $(cat $d/$c.out)"
+done
+result "docs/xor_kit.md: its row of our cells' nearest D and its kit set table are this run's measures"

@@ -51,6 +51,9 @@ while read -r tag bc wb db kb ac wa da ka; do
   [ "$got" = "$da" ] || die "$ac: tool D '$got' != make_fake D $da"
   awk -v a="$da" -v b="$db" -v t="$thr" 'BEGIN{exit !(b < t && a >= t)}' || die "$tag: D $db / $da not across $thr"
   result "limit $tag: met1 sheet $wb um, D = $db < $thr caught ($kb); sheet $wa um (+0.005), D = $da >= $thr passes ($ka)"
+  # docs/xor_kit.md states this pair as measured here (widths, D to 4 decimals)
+  want="$tag xor2_1: $wb um gives D = $(printf %.4f $db) (caught), $wa um gives D = $(printf %.4f $da) (passes)"
+  tr '\n' ' ' < docs/xor_kit.md | tr -s ' ' | grep -qF "$want" || die "docs/xor_kit.md does not state this run's limit pair: '$want'"
 done < $d/probe.txt
 
 # an explicit kit file replaces the default set: only it is read, and its copies are still caught
@@ -80,3 +83,6 @@ echo "$out" > $d/ours.out
 read -r ourd ourc < <(sed -n 's/^  \(lamx__[^ ]*\) .* nearest: D=\([0-9.]*\) vs \([^ ]*\) .*/\2 \1~\3/p' <<<"$out" | sort -g | head -1)
 awk -v a="$nearmax" -v t="$thr" -v b="$ourd" 'BEGIN{exit !(a < t && t <= b)}' || die "threshold $thr not between near copies ($nearmax) and our cells ($ourd)"
 result "threshold $thr: near copies D <= $nearmax ($nearc), our cells D >= $ourd (${ourc/\~/ vs })"
+# docs/xor_kit.md's first "why 0.25" row: the largest D of the copies, as measured here (4 decimals)
+grep -E "^\| kit cells copied or traced" docs/xor_kit.md | grep -qF "0 ... $(printf %.4f $nearmax) " || die "docs/xor_kit.md does not state this run's largest D of the copies ($(printf %.4f $nearmax))"
+result "docs/xor_kit.md states this run's limit pairs and the copies' largest D"

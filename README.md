@@ -28,14 +28,25 @@ editing one cell re-characterises only that cell.
 
 ## Cells
 
-| cell | function | note |
-|---|---|---|
-| lamx__xorxnor2_1 | XOR = A^B, XNOR = !(A^B) | 6 sites, shared diffusion; 10-T cell of Kandpal et al. (docs/xorxnor2_derivation.md, docs/xorxnor2_sizing.md); A and B feed diffusions: drive them from a restoring output, outputs up to 12 fF (datasheet) |
-| lamx__inv_1 | Y = !A | |
-| lamx__mux2_1 | X = S ? A1 : A0 | 7 sites; inputs on gates (A0, A1 inverted), a transmission-gate pair selects, the output inverter restores |
-| lamx__einv_1 | Z = !A while TE = 1, high impedance otherwise | 5 sites; three_state Liberty (enable/disable arcs from TE, docs/liberty_bench.md) |
-| lamx__tap_1 | well/substrate tie | placed by the flow every `tap_pitch`; VPB/VNB joined to VPWR/VGND inside; DC test (tie resistance, LVS of the ties, leakage, rails): `signoff/physcheck.sh`, docs/datasheets/lamx__tap_1.md |
-| lamx__fill_1 | filler, one site | DC test (no path between any two supplies, rails): `signoff/physcheck.sh`, docs/datasheets/lamx__fill_1.md |
+<!-- BEGIN fig cells -->
+| cell | function | sites | what it is | declared limits |
+|---|---|---|---|---|
+| lamx__einv_1 | Z = !A (high impedance while !TE) | 5 | tri-state inverter: Z = !A while TE = 1, high impedance while TE = 0 | Z max_capacitance 0.035 pF |
+| lamx__fill_1 | -- (fill) | 1 | filler, one site: rails, wells and implants | -- |
+| lamx__inv_1 | Y = !A | 3 | inverter, the library's reference driver and load | -- |
+| lamx__mux2_1 | X = (A0&!S) \| (A1&S) | 7 | transmission-gate 2:1 mux, X = S ? A1 : A0; inputs on gates, restored output | -- |
+| lamx__tap_1 | -- (tap) | 1 | well and substrate tie (ntap to VPWR, ptap to VGND), placed by the flow every tap_pitch | -- |
+| lamx__xorxnor2_1 | XOR = (A^B), XNOR = !(A^B) | 6 | 10-T XOR-XNOR of Kandpal et al.; A and B feed diffusions | XOR max_capacitance 0.012 pF; XNOR max_capacitance 0.012 pF; A max_transition 0.75 ns; B max_transition 0.75 ns |
+<!-- END fig cells -->
+
+Written by `docs/figures.tcl` from the registry and lib/lamx.lef (test t04 checks it). Each logic cell has a
+datasheet, docs/datasheets/<cell>.md (figures at both corners, side by side with its kit peers). Design notes:
+lamx__xorxnor2_1, the 10-T cell of Kandpal et al. (docs/xorxnor2_derivation.md, docs/xorxnor2_sizing.md): A and B
+feed diffusions, so drive them from a restoring output and keep its outputs within their max_capacitance
+(docs/liberty_model.md); lamx__mux2_1: inputs on gates (A0, A1 inverted), a transmission-gate pair selects, the
+output inverter restores; lamx__einv_1: three_state Liberty (enable/disable arcs from TE, docs/liberty_bench.md);
+lamx__tap_1: placed by the flow every `tap_pitch`, VPB/VNB joined to VPWR/VGND inside; lamx__tap_1 and
+lamx__fill_1 each have a stated DC test (`signoff/physcheck.sh`; their datasheets).
 
 ## Layout of the repository
 

@@ -81,9 +81,8 @@ The reasons for each choice, and what they bought on real paths, are in `docs/li
 
 Header comment: simulator version, model file, corner, git commit (`+uncommitted-changes` when cells/ or
 char/ are dirty), driver, slew mapping, energy definition, netlist and run counts of every cell. Area = width ×
-3.33 um; width from `build/lib/sizes.txt` (`cell width_um`), else `build/<cell>/layout/<cell>.width`,
-else `cells/<cell>/<cell>.size` (`set width_sites N`), else defaults inv 3, xorxnor2 16, tap 1, fill 1 sites
-of 0.48 um. pg_pins VPWR/VGND (primary_power/ground), VPB/VNB (nwell/pwell) as in the subckt. Cells without
+3.33 um; width from `build/<cell>/layout/<cell>.width`, or, for a cell without a layout yet,
+`cells/<cell>/<cell>.size` (`set width_sites N`, sites of 0.48 um; the Liberty says so); neither is an error. pg_pins VPWR/VGND (primary_power/ground), VPB/VNB (nwell/pwell) as in the subckt. Cells without
 pins in `.func` (tap, fill) are physical-only: area, pg_pins, `dont_touch`, `dont_use`, zero leakage.
 
 ## Verilog (verilog_write.tcl)

@@ -69,10 +69,10 @@ it does not).  Delay = P at 50 % VDD (its disabling edge) to O crossing (1 - F)�
 ("0")`): not a measurement but a definition -- after the edge the cell does not drive the output, so it gives it
 no edge (OpenSTA requires both groups in a disable arc, warning 1210 without them; the kit's einvp_1 writes the
 same).  A checker verifies the literal 0.  The crossing must happen within the window (the bench refuses a copy
-where it does not).  Why this pull: the resistor is weak enough that a driving cell holds O near its rail (einv at
-ss: 1.9 % of VDD) and strong enough that the cell's off-state leakage (< 2 nA) does not matter; once the cell lets
-go, O moves on the resistor's RC (0.105·R·C for the full 10 %), so the entries grow with the load and at large
-loads are mostly that time constant.
+where it does not).  Why this pull: the resistor is weak enough that a driving cell holds O near its rail (every copy
+checks it, above) and strong enough that the cell's off-state leakage does not matter; once the cell lets go, O
+moves on the resistor's RC (0.105·R·C for the full 10 %), so the entries grow with the load and at large loads are
+mostly that time constant (docs/liberty_model.md gives today's figures of both, generated from lib/).
 
 **Timing groups.**  For output O and pin P: one `three_state_enable` group per state S of the other inputs, with
 `when` = S (and `sdf_cond`), holding the tables of the output edges that happen in S (the einv: `when : "!A"` has

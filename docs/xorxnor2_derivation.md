@@ -116,14 +116,11 @@ has at least one full-swing path, and no path drives the opposite value, so ther
 Bench: `char/sizing/run.sh` (transient part), tt, 25 C, 1.8 V, the kit's combined models. A and B are driven through
 lamx__inv_1 (n 0.65 / p 1.00), and each output carries 4 lamx__inv_1 inputs. The bench steps through all 12 ordered
 transitions between the four states (00 01 00 10 00 11 01 10 01 11 10 11 00), 2 ns each. Each state is therefore
-entered three times, from each of the other states. Results for the schematic as written (`before sch`, table
-"Logic levels" in `docs/xorxnor2_sizing.md`, generated):
+entered three times, from each of the other states. The levels of XOR, XNOR and X at the end of each state, for the
+schematic as written and with diffusion capacitance, at both sizings, are the generated table "Logic levels" of
+`docs/xorxnor2_sizing.md` (rewritten by every run; t17 fails when it differs). In every state each output is at the
+rail its function gives and X follows !B; the bench fails when an output ends more than 1 % of VDD from its rail,
+and a damaged netlist makes it fail (`char/sizing/check_damage.sh`).
 
-- AB=00: XOR 0.000 V, XNOR 1.800 V, X 1.800 V. AB=01: 1.800 / 0.000 / 0.000. AB=10: 1.800 / 0.000 / 1.800.
-  AB=11: 0.000 / 1.800 / 0.000. This holds on every entry into each state, both with and without diffusion
-  capacitance, at both sizings.
-- The largest distance of an output from its rail at the end of a state is below 0.005 mV (printed as 0.00 mV).
-  The check fails above 18 mV (1 % of VDD), and a damaged netlist makes it fail (`char/sizing/check_damage.sh`).
-- X follows !B in every state, as derived above.
-
-Conclusion: the lead's netlist agrees with every surviving sentence and with formulas (1) to (4). I found no contradiction.
+Conclusion: the netlist agrees with every surviving sentence and with formulas (1) to (4); no contradiction was
+found.

@@ -101,7 +101,7 @@ the same net in both SPICE and STA.
 * `gate.txt` — every UNMET row of this corner with what it accepts, every accepted and failed case, and the
   tagged last line `chains: PASS|FAIL: <corner>: ...`.
 * `unmet_rows.md` — the UNMET.md rows that would accept today's out-of-range cases, one per cell, chain family and
-  kind (for the lead; see below).
+  kind (to copy into UNMET.md; see below).
 * `spice/chains.sp`, `chains.out`; `sta/chains.v`, `chains.tcl`, `sta.log`, `arcs.txt`.
 
 ## The gate (gate.tcl) and UNMET.md

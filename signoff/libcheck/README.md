@@ -121,7 +121,7 @@ subtracted; the event's outputs that switch, are enabled or disabled all count (
 disabled output has moved yet); leakage(final state) is that state's leakage as defined (undriven: the larger
 held copy).
 
-Decisions where the contract leaves something open (lead informed):
+Decisions where the contract leaves something open (recorded here and in the report):
 * the three_state check's pull (the contract states none): 1 MΩ to either rail, levels within 10 % of VDD
   (the function check's limit);
 * disable delay: the *last* crossing of the F level within the window (an edge's coupling kick could cross
