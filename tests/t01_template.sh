@@ -41,3 +41,11 @@ ok {$brk - 2*$dh >= 0.27 - 1e-9}                         "diffusion break: diffu
 puts "template ok"
 TCL
 result "template: 3.33 um row = 9 x 0.37 um tracks, SITE 0.48 um, rule margins hold; shared diffusion pitches legal"
+# docs/template.md is what docs/template.sh writes from the template now (make lib writes it); a copy with one value
+# changed differs
+d=$root/build/tests/t01_template; rm -rf "$d"; mkdir -p "$d"
+bash docs/template.sh > $d/template.md || die "docs/template.sh failed"
+cmp -s $d/template.md docs/template.md || { diff docs/template.md $d/template.md | head; die "docs/template.md is not what docs/template.sh writes now (run make lib)"; }
+sed '0,/| [0-9][0-9.]* |/s/| \([0-9][0-9.]*\) |/| \19 |/' docs/template.md > $d/moved.md
+! cmp -s $d/moved.md docs/template.md && ! cmp -s $d/moved.md $d/template.md || die "a copy of docs/template.md with a value changed was not told apart"
+result "docs/template.md = docs/template.sh now; a copy with one value changed differs"
