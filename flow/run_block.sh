@@ -5,7 +5,7 @@
 # or the repo.  After the flow: build/flow/BLOCK/BLOCK.gds (merged GDS), BLOCK.def,
 # BLOCK.odb, BLOCK_pwr.v (openroad write_verilog -include_pwr_gnd of the final odb) and BLOCK_handed.v (the
 # netlist handed in, SYNTH_NETLIST_FILES of the config, as the flow read it).
-# Env: NUM_CORES (default nproc), LAMX_LEF/LAMX_LIB/LAMX_GDS (see platform/build_platform.sh).
+# Env: NUM_CORES (default nproc), LAMX_LEF/LAMX_LIB_DIR/LAMX_GDS (see platform/build_platform.sh).
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../scripts/kit.sh"
 source "$LAMX_ROOT/flow/orfs.sh"
@@ -28,12 +28,15 @@ HANDED=$(orfs_var "$CFG" SYNTH_NETLIST_FILES)
 cat $HANDED > "$WORK/${BLOCK}_handed.v"
 stamp=$WORK/.start; touch "$stamp"
 cd "$WORK"
-for tgt in synth floorplan place cts route $TARGETS gds; do
-  echo "== [$BLOCK] $tgt  ($(( $(date +%s) - t0 )) s)"
-  orfs_make "$CFG" "$WORK" base "$tgt" > "$WORK/make_$tgt.log" 2>&1 || {
-    echo "run_block: make $tgt failed; last lines of $WORK/make_$tgt.log:" >&2
-    tail -30 "$WORK/make_$tgt.log" >&2; exit 1; }
-done
+# one make for every target: the flow's synthesis step writes no canonical RTLIL for a handed-in netlist
+# (SYNTH_NETLIST_FILES), so each separate make ran the whole flow again from synthesis (route three times)
+echo "== [$BLOCK] $TARGETS gds  ($(( $(date +%s) - t0 )) s; log $WORK/make.log)"
+orfs_make "$CFG" "$WORK" base $TARGETS gds > "$WORK/make.log" 2>&1 || {
+  echo "run_block: make $TARGETS gds failed; last lines of $WORK/make.log:" >&2
+  tail -30 "$WORK/make.log" >&2; exit 1; }
+# the flow's own table of its steps (seconds, memory)
+tbl=$(grep -n '^Log  *Elapsed' "$WORK/make.log" | tail -1 | cut -d: -f1)
+[ -n "$tbl" ] && sed -n "$tbl,/^Total/p" "$WORK/make.log"
 
 RES=$WORK/results/lamx/$BLOCK/base
 cp "$RES/6_final.gds" "$WORK/$BLOCK.gds"
