@@ -5,10 +5,16 @@
 #
 # Inputs (override with env for prototyping):
 #   LAMX_LEF  our cells' LEF (with SITE lamxsite)      default build/lib/lamx.lef
-#   LAMX_LIB  Liberty                                   default build/lib/lamx__<first corner of char/corners.txt>.lib
+#   LAMX_LIB_DIR  Liberty files lamx__<corner>.lib, one per row of char/corners.txt   default build/lib
 #   LAMX_GDS  GDS of all cells                          default build/lib/lamx.gds
+# Corners: the flow's STA reads every row of char/corners.txt (ORFS CORNERS, <CORNER>_LIB_FILES: read_liberty
+# -corner at every step); LIB_FILES (the flow's synthesis step) is the first row's Liberty.  The kit's OpenRCX rule
+# sets are platform variables LAMX_RCX_RULES_<SET> (SET as the kit names them: min, nom, max); which set goes with
+# which corner is the block's spec (LAMX_BLOCK_SPEC of the block's config, its "corner" table): corners_sta.tcl, run
+# after the flow's final report (POST_FINAL_REPORT_TCL), extracts the routed block once per corner with the set
+# the spec pairs with it and times each corner with its own parasitics (reports/.../6_corners.rpt, 6_corners.sdc).
 # Output: build/platform/lamx/{config.mk,lamx_tech.tlef,tapcell.tcl,pdn.tcl,global_connect.tcl,keep_instances.tcl,
-#         make_tracks.tcl,fastroute.tcl,setRC.tcl,lamx.lyt,lamx.lyp,lamx.map,rcx_patterns.rules}
+#         make_tracks.tcl,fastroute.tcl,setRC.tcl,corners_sta.tcl,lamx.lyt,lamx.lyp,lamx.map,rcx_patterns.rules}
 set -euo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../../scripts/kit.sh"
 : "${FLOW_HOME:?FLOW_HOME not set (OpenROAD-flow-scripts/flow)}"
@@ -16,11 +22,28 @@ HS=$FLOW_HOME/platforms/sky130hs
 [ -d "$HS" ] || { echo "build_platform: $HS missing" >&2; exit 2; }
 
 LAMX_LEF=${LAMX_LEF:-$LAMX_ROOT/build/lib/lamx.lef}
-LAMX_LIB=${LAMX_LIB:-$LAMX_ROOT/build/lib/lamx__$(tclsh "$LAMX_ROOT/scripts/registry.tcl" corners | head -1).lib}
+LAMX_LIB_DIR=${LAMX_LIB_DIR:-$LAMX_ROOT/build/lib}
 LAMX_GDS=${LAMX_GDS:-$LAMX_ROOT/build/lib/lamx.gds}
-for f in "$LAMX_LEF" "$LAMX_LIB" "$LAMX_GDS"; do
+CORNERS=$(tclsh "$LAMX_ROOT/scripts/registry.tcl" corners | tr '\n' ' ')
+CORNERS=${CORNERS% }
+[ -n "$CORNERS" ] || { echo "build_platform: no corner in char/corners.txt" >&2; exit 2; }
+LAMX_LIB=$LAMX_LIB_DIR/lamx__${CORNERS%% *}.lib
+for f in "$LAMX_LEF" "$LAMX_GDS" $(for k in $CORNERS; do echo "$LAMX_LIB_DIR/lamx__$k.lib"; done); do
   [ -f "$f" ] || { echo "build_platform: missing input $f" >&2; exit 2; }
 done
+# the corners' lines of the platform config: each corner's Liberty (ORFS <CORNER>_LIB_FILES)
+CORNER_MK=""
+for k in $CORNERS; do
+  CORNER_MK+="export $(tr a-z A-Z <<<"$k")_LIB_FILES = $LAMX_LIB_DIR/lamx__$k.lib"$'\n'
+done
+# the kit's OpenRCX rule sets, one variable each: LAMX_RCX_RULES_<SET> for rules.openrcx.$PDK.<SET>.calibre
+RCX_MK=""
+for f in "$PDK_ROOT/$PDK/libs.tech/openlane/rules.openrcx.$PDK."*.calibre; do
+  [ -f "$f" ] || continue
+  s=${f##*/rules.openrcx.$PDK.}; s=${s%.calibre}
+  RCX_MK+="export LAMX_RCX_RULES_$(tr a-z A-Z <<<"$s") = $f"$'\n'
+done
+[ -n "$RCX_MK" ] || { echo "build_platform: no OpenRCX rule set in $PDK_ROOT/$PDK/libs.tech/openlane" >&2; exit 2; }
 OUT=$LAMX_ROOT/build/platform/lamx
 rm -rf "$OUT"; mkdir -p "$OUT"
 
@@ -53,6 +76,7 @@ cp "$HS/sky130hs.lyp" "$OUT/lamx.lyp"
 sed -e 's#<base-path>[^<]*</base-path>#<base-path>'"$OUT"'</base-path>#' \
     -e 's#sky130hs.lyp#lamx.lyp#' "$HS/sky130hs.lyt" > "$OUT/lamx.lyt"
 cp "$LAMX_ROOT/flow/platform/lamx.map" "$OUT/lamx.map"
+cp "$LAMX_ROOT/flow/platform/corners_sta.tcl" "$OUT/corners_sta.tcl"
 
 # ---- tracks (template) ---------------------------------------------------------
 cat > "$OUT/make_tracks.tcl" <<EOF
@@ -174,8 +198,14 @@ export FASTROUTE_TCL ?= $OUT/fastroute.tcl
 export SET_RC_TCL = $OUT/setRC.tcl
 export KLAYOUT_TECH_FILE = $OUT/lamx.lyt
 export GDS_LAYER_MAP = $OUT/lamx.map
+# the flow's own final report extracts once, with RCX_RULES (sky130hs's rules) for every corner; the sign-off STA
+# (corners_sta.tcl) then extracts each corner with the rule set the block's spec pairs with it, times each corner
+# with its own parasitics and writes the flow's final report again
 export RCX_RULES = $OUT/rcx_patterns.rules
-export PWR_NETS_VOLTAGES ?= VPWR 1.8
+export POST_FINAL_REPORT_TCL ?= $OUT/corners_sta.tcl
+# STA corners: every row of char/corners.txt, each with its Liberty; the kit's rule sets
+export CORNERS = $CORNERS
+${CORNER_MK}${RCX_MK}export PWR_NETS_VOLTAGES ?= VPWR 1.8
 export GND_NETS_VOLTAGES ?= VGND 0.0
 export IR_DROP_LAYER ?= met1
 export REMOVE_CELLS_FOR_LEC = $TAP $FILLS

@@ -1,7 +1,0 @@
-# parbus4: purely combinational.  A virtual clock gives the ports a timing reference so that STA reports
-# input-to-output delays (through the tri-state drivers' enable arcs as well).
-create_clock -name vclk -period 10.0
-set_input_delay  0.0 -clock vclk [all_inputs]
-set_output_delay 0.0 -clock vclk [all_outputs]
-set_load 0.005 [all_outputs]
-set_input_transition 0.1 [all_inputs]
