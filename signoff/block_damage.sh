@@ -16,6 +16,16 @@
 #            control: an unchanged copy                                                    -> block_keep must pass
 #   wires    routing met1/met2 removed                                                     -> block_wires must fail
 #   drc      one met1 sliver below minimum width                                           -> block_drc must fail
+#   sta      copies of the sign-off STA's read-back (signoff/block_sta.sh; no flow run), each with one thing past
+#            the block's spec (signoff/block_sta.py cases): each constraint value one printed digit above and one
+#            below it, the clock, driving cell or pin renamed, one port's input delay or load missing, a false path,
+#            a limit on one port, a derate on one cell, the time unit, a corner missing, two corners' Liberty files
+#            or rule sets exchanged, one net's wire capacitance or one corner's supply or temperature a digit off,
+#            a worst slack a digit short of the spec, a limit's worst pin a step past the limit or a limit held
+#            looser than the spec's, a violator                                              -> block_sta must fail
+#            controls: every value moved by less than half a printed digit up, and down; the wire capacitance,
+#            supply and temperature likewise; the slacks exactly on the spec; worst pins exactly on their limits;
+#            limits exactly the spec's                                                       -> block_sta must pass
 # Exit 0 when every damaged copy is caught and every control passes.
 set -uo pipefail
 source "$(dirname "${BASH_SOURCE[0]}")/../scripts/kit.sh"
@@ -106,6 +116,21 @@ if bash "$S/block_wires.sh" "$D/wires.gds" "$W/$B.def" "$B" "$O/wires" > "$O/wir
 else ok "removed wires caught by block_wires ($(grep -c ^ERROR "$O/wires/wires.rpt") errors)"; fi
 if bash "$S/block_drc.sh" "$D/drc.gds" "$B" "$O/drc" > "$O/drc.log" 2>&1; then bad "met1 sliver NOT caught by block_drc"
 else ok "met1 sliver caught by block_drc ($(grep -h 'magic drc\|TOTAL' "$O/drc.log" | tr '\n' ' '))"; fi
+
+# ---- sta: the sign-off STA's read-back against the spec (copies of files in one process, no flow run) -------------
+if ! bash "$S/block_sta.sh" "$B" "$O/sta" > "$O/sta.log" 2>&1; then bad "the flow's own STA read-back FAILS block_sta ($O/sta.log)"
+else
+  "$PY" "$S/block_sta.py" suite "$(cat "$O/sta/spec")" "$O/sta/readback" "$B" "$O/sta_damage" > "$O/sta_damage.log" 2>&1
+  src=$?
+  while read -r case _ want _ got rest; do
+    got=${got%:}
+    if [ "$got" != "$want" ]; then bad "STA read-back with $case: block_sta says $got, must $want ($O/sta_damage/$case.log)"
+    elif [ "$want" = fail ]; then ok "STA read-back with $case caught by block_sta (${rest# })"
+    else ok "control: STA read-back with $case passes block_sta"; fi
+  done < <(grep -E '^\S+ want (pass|fail) got ' "$O/sta_damage.log")
+  n=$(grep -cE '^\S+ want (pass|fail) got ' "$O/sta_damage.log")
+  [ "$src" = 0 ] && [ "$n" -gt 0 ] || { tail -5 "$O/sta_damage.log"; bad "STA read-back damage suite: exit $src, $n cases"; }
+fi
 
 [ $rc = 0 ] && echo "block_damage: $B PASS" || echo "block_damage: $B FAIL"
 exit $rc

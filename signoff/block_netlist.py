@@ -66,6 +66,27 @@ def read(path, top):
     return ports, decls, insts
 
 
+def port_bits(path, top):
+    """{port bit name: input|output|inout} of module TOP (a bus a[3:0] as a[3] ... a[0])"""
+    ports, decls, _ = read(path, top)
+    bits = {}
+    for d in decls:
+        m = re.fullmatch(r'(input|output|inout)\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)', d)
+        if not m:
+            continue
+        for name in (n.strip().lstrip('\\') for n in m.group(4).split(',')):
+            if m.group(2) is None:
+                bits[name] = m.group(1)
+            else:
+                hi, lo = int(m.group(2)), int(m.group(3))
+                for i in range(min(hi, lo), max(hi, lo) + 1):
+                    bits['%s[%d]' % (name, i)] = m.group(1)
+    missing = [p for p in ports if p.lstrip('\\') not in {b.split('[')[0] for b in bits}]
+    if missing:
+        die('%s: ports without a direction: %s' % (path, missing))
+    return bits
+
+
 def keep(handed, final, top, reg):
     kinds = {c: d['kind'] for c, d in json.load(open(reg))['cells'].items()}
     _, _, h = read(handed, top)
