@@ -12,7 +12,10 @@ sources give the netlists, LEF, Liberty (from our own ngspice runs), Verilog and
 
 Both run in parallel (nproc jobs, fewer when memory is short; `make -jN` to choose) and print each long step as it
 starts. Other targets: `make cell CELL=lamx__inv_1` (one cell: layout, DRC between taps, LVS), `make liberty`,
-`make sims`, `make compares`, `make block` (the routed proof block, flow/blocks/parbus4: every logic cell), `make refs` (reference papers into
+`make sims`, `make compares`, `make block` (the routed proof block, flow/blocks/parbus4: every logic cell; its constraints,
+written in flow/blocks/parbus4/constraints.md, are applied by flow/block.sdc, and its sign-off STA times every corner
+of char/corners.txt with the wire RC the spec pairs with it; `make block-signoff` adds DRC, LVS and the read-back of
+that STA against the spec), `make refs` (reference papers into
 docs/refs), `make clean`. Without the process kit every step and every test that needs it stops with a message
 containing `nokit` (tests that need no kit set `LAMX_TEST_NO_KIT=1` before sourcing `tests/lib.sh`).
 
@@ -46,6 +49,6 @@ editing one cell re-characterises only that cell.
   (`docs/xor_kit.md`), LEF check, damage makers; `signoff/libcheck/` an independent Liberty checker (own parser,
   decks and measurements, every entry type); `signoff/chains/` the real-path gate (chains of our extracted cells
   in ngspice against OpenSTA on our Liberty). `flow/` our OpenROAD platform (built at run time
-  under build/) and blocks. `lib/` committed LEF, Liberty, Verilog, SPICE (the hand schematics in one file). `tests/` numbered tests, `tests/cases/` our
+  under build/) and blocks (`flow/blocks/<block>/`: config.mk, netlist, constraints.md the block's constraint spec). `lib/` committed LEF, Liberty, Verilog, SPICE (the hand schematics in one file). `tests/` numbered tests, `tests/cases/` our
   inputs, `tests/fixtures/` files from elsewhere.
 - Figures not yet met: `UNMET.md` (printed by every CI run).
