@@ -24,13 +24,13 @@ side, must fail it.  Units: ns, pF (the Liberty's).
 | output_load | 0.005 | pF | pin load on every output (a few gate inputs and a short wire outside the block) |
 | derate_late | 1.05 | - | late (setup) derate of cell and net delays: 5 % for on-chip variation |
 | derate_early | 0.95 | - | early (hold) derate of cell and net delays: 5 % |
-| max_transition | 0.6 | ns | design limit on every pin's transition: 80 % of the Liberty's tightest (0.75 ns, the XOR-XNOR inputs) |
-| max_capacitance | 0.04 | pF | design limit on every net's load: 80 % of the largest load the Liberty characterises (0.05 pF) |
+| max_transition | 0.6 | ns | design limit on every pin's transition: 80 % of the Liberty's tightest (the XOR-XNOR inputs' max_transition, 0.75 ns when chosen, 17 Dec) |
+| max_capacitance | 0.04 | pF | design limit on every net's load: 80 % of the largest load the Liberty characterises (its largest load index, 0.05 pF when chosen, 17 Dec) |
 | max_fanout | 4 | - | design limit on every driver's fanout (the library's cells are all of drive 1) |
 
 Why these values: the block's deepest path (an input inverter, the bitwise XOR-XNOR and its restoring inverter, the
-difference's two-level parity tree with its inverters, a selector and a bus driver: nine cells) takes about 2.8 ns
-at the slow corner with its extracted parasitics, so a 5 ns period with a tenth of it on each side leaves a margin
+difference's two-level parity tree with its inverters, a selector and a bus driver: nine cells) took about 2.8 ns
+at the slow corner with its extracted parasitics when these values were chosen (17 Dec; t40 prints today's), so a 5 ns period with a tenth of it on each side leaves a margin
 of about a fifth of the period at the slow corner; the limits sit inside
 the Liberty's own (STA holds the tighter of the design's and the Liberty pin's), so no transition or load of the
 routed block is read off the edge of a characterised table.  The figures the sign-off STA measures are printed by
