@@ -44,12 +44,14 @@ build/$(1)/ext/$(1).spice: build/$(1)/layout/$(1).gds signoff/extract.sh signoff
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
-# one characterisation per logic cell and corner: build/<cell>/char_<corner>/result.tcl
+# one characterisation per logic cell and corner: build/<cell>/char_<corner>/result.tcl (and seeds.txt); its
+# committed seed file char/seeds/<cell>__<corner>.txt, where it exists, only sets where the pin-slew iteration starts
+seed_of  = $(wildcard char/seeds/$(1)__$(2).txt)
 define CHAR_RULES
-build/$(1)/char_$(2)/result.tcl: build/$(1)/ext/$(1).spice cells/$(1)/$(1).func $(BENCH)
+build/$(1)/char_$(2)/result.tcl: build/$(1)/ext/$(1).spice cells/$(1)/$(1).func $(BENCH) $(call seed_of,$(1),$(2))
 	@echo "char $(1) $(2): started $$$$(date -u +%H:%M:%S) (log build/$(1)/char_$(2)/char.log)"
 	@rm -rf build/$(1)/char_$(2); mkdir -p build/$(1)/char_$(2)
-	@bash char/char.sh $(1) $(2) build/$(1)/ext/$(1).spice build/$(1)/char_$(2) > build/$(1)/char_$(2)/char.log 2>&1 \
+	@bash char/char.sh $(1) $(2) build/$(1)/ext/$(1).spice build/$(1)/char_$(2) $(or $(call seed_of,$(1),$(2)),-) > build/$(1)/char_$(2)/char.log 2>&1 \
 	  || { tail -5 build/$(1)/char_$(2)/char.log; rm -f $$@; exit 1; }
 	@tail -1 build/$(1)/char_$(2)/char.log
 # extracted-netlist function/full-swing simulation (also read by the datasheets)
@@ -121,9 +123,13 @@ datasheets: $(LIBS) build/lib/lamx.lef $(SIMS) $(COMPARES) $(PHYSCHECKS)
 views: build/lib/lamx.gds build/lib/lamx.lef $(LIBS) build/lib/lamx.v build/lib/lamx.spice
 
 # ---- the committed views ----------------------------------------------------
+# lib/ and docs/, and the warm-start seeds char/seeds/ (cp -p keeps their time, older than the result.tcl written
+# after them, so refreshing them re-runs no characterisation)
 lib: views datasheets refs
 	cp build/lib/lamx.lef lib/lamx.lef
 	for k in $(CORNERS); do cp build/lib/lamx__$$k.lib lib/; done
+	mkdir -p char/seeds
+	for c in $(LOGIC); do for k in $(CORNERS); do cp -p build/$$c/char_$$k/seeds.txt char/seeds/$${c}__$$k.txt; done; done
 	cp build/lib/lamx.v lib/lamx.v
 	cp build/lib/lamx.spice lib/lamx.spice
 	bash docs/template.sh > docs/template.md

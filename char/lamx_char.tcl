@@ -1,5 +1,5 @@
 # lamx_char.tcl -- NLDM characterisation of one cell at one corner with ngspice (batch).
-# usage: tclsh lamx_char.tcl CELL CORNER NETLIST OUTDIR     (called by char.sh)
+# usage: tclsh lamx_char.tcl CELL CORNER NETLIST OUTDIR [SEEDS|-]     (called by char.sh; seeds: lamx::char::seedfile)
 #
 # Bench (see char/README.md): the switching input is driven by a real library cell (lamx::env::drive,
 # the weakest inverter, its extracted netlist) whose input is an ideal ramp of drv_slew; the pin slew is
@@ -103,7 +103,32 @@ proc lamx::char::copies {func slews loads} {
     foreach cx $lamx::env::cap_extra {
         foreach cr $lamx::env::cap_refs { foreach edge {r f} { lappend cp [dict create kind ref load $cr edge $edge cx $cx] } }
     }
-    return $cp
+    return [mark_twins $func $cp]
+}
+# Two timing copies of one event, pin edge and slew that put the same load on every output are the same circuit
+# (an event switching two outputs, measured at the load index equal to side_load): the later one gets `twin K`
+# (K the first) and is measured on K's circuit (lamx::char::measlines), not simulated again.  Cells with a
+# three-state output keep every copy (their copies differ in more than the loads).
+proc lamx::char::mark_twins {func cp} {
+    if {[dict size [dict get $func three_state]]} { return $cp }
+    set seen {}; set r {}; set k 0
+    foreach c $cp {
+        if {[dict get $c kind] eq "t"} {
+            set key [list [dict get $c pin] [dict get $c side] [dict get $c edge] [dict get $c si] \
+                [lmap o [dict get $func outputs] { expr {$o eq [dict get $c out] ? [dict get $c load] : $lamx::env::side_load} }]]
+            if {[dict exists $seen $key]} { dict set c twin [dict get $seen $key] } else { dict set seen $key $k }
+        }
+        lappend r $c; incr k
+    }
+    return $r
+}
+# the copy indices of idx that are not twins (those simulated on their own circuit)
+proc lamx::char::untwinned {cps idx} { lmap k $idx { if {[dict exists [lindex $cps $k] twin]} continue; set k } }
+# copy index -> the indices of its twins (lamx::char::mark_twins)
+proc lamx::char::twins {cps} {
+    set t {}; set k 0
+    foreach c $cps { if {[dict exists $c twin]} { dict lappend t [dict get $c twin] $k }; incr k }
+    return $t
 }
 # the input states of a t or c copy before and after its edge: {pre post}
 proc lamx::char::prepost {c} {
@@ -222,8 +247,9 @@ proc lamx::char::dir {up} { expr {$up ? "rise" : "fall"} }
 
 # Write the deck.  cext: dict copyidx -> capacitor (F) on the driver output of a timing copy.
 # hold, drv: from lamx::char::holder / benchcell.  only: the copy indices to simulate (all if empty; a copy's
-# index, and so its node and measurement names, stay the same whichever others are in the deck).  Returns deck path.
-proc lamx::char::deck {dir cell corner net func cps cext hold drv {only {}}} {
+# index, and so its node and measurement names, stay the same whichever others are in the deck); name: the deck's
+# file name in dir.  Returns deck path.
+proc lamx::char::deck {dir cell corner net func cps cext hold drv {only {}} {name bench.sp}} {
     set V [lamx::env::corner $corner vdd]
     set win [lamx::env::window $corner]
     set t0 $lamx::env::t0; set stop [expr {$t0 + $win}]
@@ -249,9 +275,12 @@ proc lamx::char::deck {dir cell corner net func cps cext hold drv {only {}}} {
     set save {}
     set m {}
     set ic {}
+    set twins [twins $cps]
     set k -1
     foreach c $cps {
         incr k
+        # a twin is measured on the circuit of its copy (below)
+        if {[dict exists $c twin]} continue
         if {[llength $only] && $k ni $only} continue
         set kind [dict get $c kind]
         lappend d "* copy $k: $c"
@@ -326,31 +355,9 @@ proc lamx::char::deck {dir cell corner net func cps cext hold drv {only {}}} {
             foreach q $ins { lappend m ".meas tran lkp_${k}_$q avg i(Vi_${q}_$k) from=[expr {($t0+$stop)/2}] to=$stop" }
             continue
         }
-        set p [dict get $c pin]; set pn p_${p}_$k
-        set up [expr {[dict get $c edge] eq "r"}]
-        set a [expr {$up ? $lo : $hi}]; set b [expr {$up ? $hi : $lo}]
-        lappend m ".meas tran s_$k trig v($pn) val=$a td=$t0 [dir $up]=1 targ v($pn) val=$b td=$t0 [dir $up]=1"
-        foreach q $ins { lappend m ".meas tran qp_${k}_$q integ i(Vi_${q}_$k) from=$t0 to=$stop" }
-        lappend m ".meas tran qv_$k integ i(Vdd_$k) from=$t0 to=$stop"
-        foreach o $outs { lappend m ".meas tran ve_${k}_$o find v(o_${o}_$k) at=[expr {$stop - 0.02e-9}]" }
-        if {$kind eq "c"} {
-            # driver delay, its input to the pin, matched on the references
-            lappend m ".meas tran cd_$k trig v(s_${p}_$k) val=$mid td=$t0 [dir [expr {!$up}]]=1 targ v($pn) val=$mid td=$t0 [dir $up]=1"
-        } else {
-            set on o_[dict get $c out]_$k
-            set ts [expr {[dict exists $c ts] ? [dict get $c ts] : ""}]
-            if {$ts eq "disable"} {
-                # pin 50 % to the output ts_frac*VDD away from the rail it was driven to
-                set v0 [lindex [outrole $func $c [dict get $c out]] 1]
-                set th [expr {$v0 ? (1-$lamx::env::ts_frac)*$V : $lamx::env::ts_frac*$V}]
-                lappend m ".meas tran d_$k trig v($pn) val=$mid td=$t0 [dir $up]=1 targ v($on) val=$th td=$t0 [dir [expr {!$v0}]]=1"
-                continue
-            }
-            if {$ts eq "enable"} { set oup [lindex [outrole $func $c [dict get $c out]] 2] } else {
-                set oup [expr {$up == ([dict get $c sense] eq "positive_unate")}] }
-            set a [expr {$oup ? $lo : $hi}]; set b [expr {$oup ? $hi : $lo}]
-            lappend m ".meas tran d_$k trig v($pn) val=$mid td=$t0 [dir $up]=1 targ v($on) val=$mid td=$t0 [dir $oup]=1"
-            lappend m ".meas tran tt_$k trig v($on) val=$a td=$t0 [dir $oup]=1 targ v($on) val=$b td=$t0 [dir $oup]=1"
+        # the measurements of this copy, and of every copy that is the same circuit (its twins), on its nodes
+        foreach j [concat $k [expr {[dict exists $twins $k] ? [dict get $twins $k] : {}}]] {
+            lappend m {*}[measlines $func [lindex $cps $j] $j $k $V $stop]
         }
     }
     # breakpoint comb: forces time points every comb_step after the edge
@@ -366,9 +373,87 @@ proc lamx::char::deck {dir cell corner net func cps cext hold drv {only {}}} {
     lappend d ".save [join $save]"
     set d [concat $d $m]
     lappend d ".end"
-    set f [file join $dir bench.sp]
+    set f [file join $dir $name]
     set fh [open $f w]; puts $fh [join $d \n]; close $fh
     return $f
+}
+
+# transistors (kit device instances) in a prepared netlist file
+proc lamx::char::ndevices {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    llength [regexp -all -inline -line -nocase {^\s*[xm]\S*\s.*\msky130_fd_pr__} $t]
+}
+# transistors copy c puts in a deck: ncell (the cell), nbench (one driver or holder); every input of a timing or
+# pin-capacitance copy has one (its driver, or its holder when the holder is a cell), a reference copy its driver
+proc lamx::char::copy_devices {c ncell nbench nin hold} {
+    switch -- [dict get $c kind] {
+        ref { return $nbench }
+        l   { return $ncell }
+        default { return [expr {$ncell + $nbench * ([dict get $hold kind] eq "cell" ? $nin : 1)}] }
+    }
+}
+# Simulate copies idx (indices into cps) and return their measurements (a twin's with its copy's).  The copies go into as few decks of
+# near-equal size as keep each deck within lamx::env::deck_devices transistors (ngspice holds a model copy per
+# transistor, ~0.7 MB each with the kit's models), run one after another; one deck (bench.sp) when they fit.
+proc lamx::char::simulate {dir cell corner net func cps cext hold drv idx} {
+    # a twin rides on its copy: that copy is simulated instead
+    set idx [lsort -integer -unique [lmap k $idx { set c [lindex $cps $k]; expr {[dict exists $c twin] ? [dict get $c twin] : $k} }]]
+    set ncell [ndevices [dict get $net file]]
+    set nbench [ndevices [dict get $drv file]]
+    set nin [llength [dict get $func inputs]]
+    set w {}; set tot 0
+    foreach k $idx { set n [copy_devices [lindex $cps $k] $ncell $nbench $nin $hold]; lappend w $n; incr tot $n }
+    set nd [expr {max(1, ($tot + $lamx::env::deck_devices - 1) / $lamx::env::deck_devices)}]
+    set res {}; set acc 0; set part {}; set j 0
+    foreach k $idx n $w {
+        lappend part $k; incr acc $n
+        # close deck j once its share of the total is reached (the last takes the rest)
+        if {$j < $nd - 1 && $acc >= ($j + 1) * double($tot) / $nd} {
+            set res [dict merge $res [lamx::env::meas [lamx::env::ngspice $dir [deck $dir $cell $corner $net $func $cps $cext $hold $drv $part bench_$j.sp]]]]
+            set part {}; incr j
+        }
+    }
+    set name [expr {$nd == 1 ? "bench.sp" : "bench_$j.sp"}]
+    variable nspice; incr nspice $nd
+    set res [dict merge $res [lamx::env::meas [lamx::env::ngspice $dir [deck $dir $cell $corner $net $func $cps $cext $hold $drv $part $name]]]]
+    return $res
+}
+
+# the .meas lines of timing or pin-capacitance copy c: measurement names carry index k, nodes the index n of the
+# copy whose circuit is simulated (n = k, or the copy c is a twin of: lamx::char::twins)
+proc lamx::char::measlines {func c k n V stop} {
+    set t0 $lamx::env::t0
+    set lo [expr {$lamx::env::slew_lo*$V}]; set hi [expr {$lamx::env::slew_hi*$V}]; set mid [expr {$lamx::env::dly_th*$V}]
+    set ins [dict get $func inputs]; set outs [dict get $func outputs]
+    set kind [dict get $c kind]
+    set m {}
+    set p [dict get $c pin]; set pn p_${p}_$n
+    set up [expr {[dict get $c edge] eq "r"}]
+    set a [expr {$up ? $lo : $hi}]; set b [expr {$up ? $hi : $lo}]
+    lappend m ".meas tran s_$k trig v($pn) val=$a td=$t0 [dir $up]=1 targ v($pn) val=$b td=$t0 [dir $up]=1"
+    foreach q $ins { lappend m ".meas tran qp_${k}_$q integ i(Vi_${q}_$n) from=$t0 to=$stop" }
+    lappend m ".meas tran qv_$k integ i(Vdd_$n) from=$t0 to=$stop"
+    foreach o $outs { lappend m ".meas tran ve_${k}_$o find v(o_${o}_$n) at=[expr {$stop - 0.02e-9}]" }
+    if {$kind eq "c"} {
+        # driver delay, its input to the pin, matched on the references
+        lappend m ".meas tran cd_$k trig v(s_${p}_$n) val=$mid td=$t0 [dir [expr {!$up}]]=1 targ v($pn) val=$mid td=$t0 [dir $up]=1"
+    } else {
+        set on o_[dict get $c out]_$n
+        set ts [expr {[dict exists $c ts] ? [dict get $c ts] : ""}]
+        if {$ts eq "disable"} {
+            # pin 50 % to the output ts_frac*VDD away from the rail it was driven to
+            set v0 [lindex [outrole $func $c [dict get $c out]] 1]
+            set th [expr {$v0 ? (1-$lamx::env::ts_frac)*$V : $lamx::env::ts_frac*$V}]
+            lappend m ".meas tran d_$k trig v($pn) val=$mid td=$t0 [dir $up]=1 targ v($on) val=$th td=$t0 [dir [expr {!$v0}]]=1"
+            return $m
+        }
+        if {$ts eq "enable"} { set oup [lindex [outrole $func $c [dict get $c out]] 2] } else {
+            set oup [expr {$up == ([dict get $c sense] eq "positive_unate")}] }
+        set a [expr {$oup ? $lo : $hi}]; set b [expr {$oup ? $hi : $lo}]
+        lappend m ".meas tran d_$k trig v($pn) val=$mid td=$t0 [dir $up]=1 targ v($on) val=$mid td=$t0 [dir $oup]=1"
+        lappend m ".meas tran tt_$k trig v($on) val=$a td=$t0 [dir $oup]=1 targ v($on) val=$b td=$t0 [dir $oup]=1"
+    }
+    return $m
 }
 
 # pin capacitances from the pin-capacitance copies (kind c) and the reference copies (kind ref) of measurements
@@ -410,16 +495,69 @@ proc lamx::char::pincaps {cell func cps res V} {
     list $pincap $pincharge $capdetail
 }
 
+# Seeds (warm start): the driver-output capacitor (F) each timing copy converged at, from an earlier run of the same
+# cell and corner (char/seeds/<cell>__<corner>.txt, copied from OUTDIR/seeds.txt by `make lib`).  A seed only sets
+# where a copy's iteration starts; the convergence check is the same, so a stale seed costs runs, never accuracy.
+# the committed seed file of a cell and corner (it may not exist)
+proc lamx::char::seedfile {cell corner} { file join $lamx::env::root char seeds ${cell}__$corner.txt }
+# the seed key of timing copy c: what sets its circuit and pin edge -> {pin side out edge slew_ns load_pF ts}
+proc lamx::char::seedkey {c} {
+    set side [dict get $c side]
+    list [dict get $c pin] [expr {[dict size $side] ? [when $side] : "-"}] [dict get $c out] [dict get $c edge] \
+        [dict get $c slew] [dict get $c load] [expr {[dict exists $c ts] ? [dict get $c ts] : "-"}]
+}
+# read seed file f -> dict key -> capacitor (F); a line that is not a key of 7 words and a capacitor >= 0 is an error
+proc lamx::char::readseeds {f} {
+    set fh [open $f]; set lines [split [read $fh] \n]; close $fh
+    set seeds {}; set n 0
+    foreach ln $lines {
+        incr n
+        if {[string trim $ln] eq "" || [string index [string trim $ln] 0] eq "#"} continue
+        if {[catch {llength $ln} w] || $w != 8 || ![string is double -strict [lindex $ln end]] || [lindex $ln end] < 0} {
+            error "seed file $f line $n: not 'pin side out edge slew load ts capacitor_F (>= 0)': $ln"
+        }
+        dict set seeds [lrange $ln 0 end-1] [lindex $ln end]
+    }
+    return $seeds
+}
+# write seed file f: the capacitor (F) each timing copy of cps (twins excluded: they take their copy's) was last
+# simulated with, from dict conv copyidx -> capacitor
+proc lamx::char::writeseeds {f cell corner cps conv} {
+    set fh [open $f w]
+    puts $fh "# lamx_char seeds $cell $corner: driver-output capacitor (F) of each timing copy in the run that gave its entry"
+    puts $fh "# pin side out edge slew_ns load_pF ts capacitor_F   (only where an iteration starts: char/README.md)"
+    set k 0
+    foreach c $cps {
+        if {[dict get $c kind] eq "t" && ![dict exists $c twin]} { puts $fh [format "%s %.6g" [seedkey $c] [dict get $conv $k]] }
+        incr k
+    }
+    close $fh
+}
+# start timing copies tcopies of cps from seeds (lamx::char::readseeds; cext: dict copyidx -> capacitor, run 0's
+# estimate); a twin takes its copy's capacitor; copies without a seed keep the estimate.  Returns {cext nseeded}
+proc lamx::char::applyseeds {seeds cps tcopies cext} {
+    set n 0
+    foreach k $tcopies {
+        set c [lindex $cps $k]
+        if {[dict exists $c twin]} { dict set cext $k [dict get $cext [dict get $c twin]]; continue }
+        set key [seedkey $c]
+        if {[dict exists $seeds $key]} { dict set cext $k [dict get $seeds $key]; incr n }
+    }
+    list $cext $n
+}
+
 # Run the characterisation; returns the result dict (also written to OUTDIR/result.tcl).
-# opts: slews loads func (override)
+# opts: slews loads func (override); seeds: a seed file, or "" for none (run 0's estimate for every copy)
 proc lamx::char::run {cell corner netlist outdir args} {
-    set o [dict merge [dict create slews $lamx::env::slews loads $lamx::env::loads func {}] $args]
+    set o [dict merge [dict create slews $lamx::env::slews loads $lamx::env::loads func {} seeds {}] $args]
     set slews [dict get $o slews]; set loads [dict get $o loads]
     set func [dict get $o func]
     if {$func eq {}} { set func [lamx::env::read_func $cell] }
     set outdir [file normalize $outdir]; file mkdir $outdir
     set net [lamx::env::prep_netlist $cell $netlist $outdir]
     set cps [copies $func $slews $loads]
+    # the seeds are read first: a malformed file stops the run before any simulation
+    if {[dict get $o seeds] ne ""} { set seeds [readseeds [dict get $o seeds]] }
     set hold [holder $outdir]
     set drv [benchcell $lamx::env::drive $outdir]
     set V [lamx::env::corner $corner vdd]
@@ -429,10 +567,11 @@ proc lamx::char::run {cell corner netlist outdir args} {
     set k 0; set tcopies {}; set others {}
     foreach c $cps { if {[dict get $c kind] eq "t"} { dict set cext $k 0.0; lappend tcopies $k } else { lappend others $k }; incr k }
     set t_start [clock milliseconds]
+    variable nspice 0
     # run 0 simulates every copy but the timing ones: the references give the capacitor that sets the driver's own
     # slew to each index, the pin-capacitance copies the pin's load; a timing copy's first capacitor is their
     # difference (none where the pin alone already slows the driver's edge past the index)
-    set res [lamx::env::meas [lamx::env::ngspice $outdir [deck $outdir $cell $corner $net $func $cps $cext $hold $drv $others]]]
+    set res [simulate $outdir $cell $corner $net $func $cps $cext $hold $drv $others]
     set runs 1; set ok 0; set todo $tcopies
     set pc0 [lindex [pincaps $cell $func $cps $res $V] 0]
     set rslew {}; set k 0
@@ -446,21 +585,36 @@ proc lamx::char::run {cell corner netlist outdir args} {
             dict set cext $k [expr {max($Cs - [dict get $pc0 [dict get $c pin] $e], 0.0)}]
         }
     }
+    # warm start: a copy with a seed starts from it instead of the estimate
+    set nseeded 0
+    if {[dict get $o seeds] ne ""} {
+        lassign [applyseeds $seeds $cps $tcopies $cext] cext nseeded
+        puts "  $cell $corner: $nseeded of [llength [untwinned $cps $tcopies]] timing copies start from the seeds of [dict get $o seeds]"
+    }
+    # the capacitor each timing copy was last simulated with (the seeds this run writes)
+    set conv {}
     # each run simulates the timing copies whose pin slew is off its index (the first: all); while any is off by
     # more than the tolerance, the next run takes those off by more than a fifth of it (the others keep the
     # measurements of the run that brought them there)
+    set copyruns [llength $others]
+    # every timing copy's capacitor and pin slew per run (report only: how the iteration went)
+    set ilog [open [file join $outdir iterations.txt] w]
+    puts $ilog "# run copy capacitor_F pin_slew_s index_s"
     while {$runs <= $lamx::env::drv_iter} {
-        set deck [deck $outdir $cell $corner $net $func $cps $cext $hold $drv $todo]
-        set res [dict merge $res [lamx::env::meas [lamx::env::ngspice $outdir $deck]]]
+        set nsim [llength [untwinned $cps $todo]]; incr copyruns $nsim
+        set ran $todo
+        set res [dict merge $res [simulate $outdir $cell $corner $net $func $cps $cext $hold $drv $todo]]
         incr runs
         set ok 1; set worst 0.0; set floored 0; set todo {}
         set k 0
         foreach c $cps {
             if {[dict get $c kind] eq "t"} {
                 set S [expr {[dict get $c slew]*1e-9}]
-                if {![rx $res s_$k]} { error "measurement s_$k missing (copy $k: $c), see [file rootname $deck].out" }
+                if {![rx $res s_$k]} { error "measurement s_$k missing (copy $k: $c), see the bench*.out of $outdir" }
                 set s [r $res s_$k]; set C [dict get $cext $k]
+                dict set conv $k $C
                 set err [expr {abs($s-$S)}]
+                if {$k in $ran} { puts $ilog [format "%d %d %.6g %.6g %.6g" $runs $k $C $s $S] }
                 if {$C == 0 && $s > $S} {
                     # no capacitor and still slower than the index: the entry is taken at the driver's fastest edge
                     incr floored
@@ -485,9 +639,12 @@ proc lamx::char::run {cell corner netlist outdir args} {
             }
             incr k
         }
-        puts [format "  %s %s run %d: worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest (%.0f s)" $cell $corner $runs [expr {100*$worst}] $floored [expr {([clock milliseconds]-$t_start)/1000.0}]]
+        # a twin keeps its copy's capacitor (the same circuit and measurements give the same step anyway)
+        foreach k $todo { set c [lindex $cps $k]; if {[dict exists $c twin]} { dict set cext $k [dict get $cext [dict get $c twin]] } }
+        puts [format "  %s %s run %d (%d copies): worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest (%.0f s)" $cell $corner $runs $nsim [expr {100*$worst}] $floored [expr {([clock milliseconds]-$t_start)/1000.0}]]
         if {$ok} break
     }
+    close $ilog
     if {!$ok} { error "pin slew did not converge within $lamx::env::drv_iter ngspice runs after run 0 (worst [format %.2f [expr {100*$worst}]] %)" }
     set t_sim [expr {([clock milliseconds]-$t_start)/1000.0}]
     # ---- settling and three-state checks of every copy ----
@@ -601,11 +758,12 @@ proc lamx::char::run {cell corner netlist outdir args} {
     set result [dict create cell $cell corner $corner netlist [file normalize $netlist] \
         netnotes [dict get $net notes] inputs $ins outputs $outs functions [dict get $func functions] \
         slews $slews loads $loads arcs [dict values $arcs] leakage $leaknw pincap $capd pincharge $chgd pincap_detail $capdetail floored $floored \
-        runs $runs copies [llength $cps] timing_points $ntr sim_seconds $t_sim \
+        runs $runs ngspice_runs $nspice copyruns $copyruns seeded $nseeded copies [llength $cps] timing_points $ntr sim_seconds $t_sim \
         worst_slew_err $worst vdd $V hold $lamx::env::hold pincap_load $lamx::env::pincap_load drive $lamx::env::drive cap_extra $lamx::env::cap_extra cap_match $lamx::env::cap_match \
         drv_slew $lamx::env::drv_slew max_capacitance [concat {*}[lmap o $outs {list $o [lamx::env::max_cap $func $o]}]] \
         three_state [dict get $func three_state] tsarcs [dict values $tsarcs] tspower [dict values $tspower] \
         ts_pull $lamx::env::ts_pull ts_frac $lamx::env::ts_frac ts_idle $lamx::env::ts_idle]
+    writeseeds [file join $outdir seeds.txt] $cell $corner $cps $conv
     set fh [open [file join $outdir result.tcl] w]
     puts $fh "# lamx_char result: $cell $corner ([clock format [clock seconds] -gmt 1])"
     puts $fh [list set result $result]
@@ -614,11 +772,14 @@ proc lamx::char::run {cell corner netlist outdir args} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "lamx_char.tcl"} {
-    if {[llength $argv] != 4} { puts stderr "usage: lamx_char.tcl CELL CORNER NETLIST OUTDIR"; exit 2 }
-    lassign $argv cell corner netlist outdir
-    if {[catch {lamx::char::run $cell $corner $netlist $outdir} r]} {
+    if {[llength $argv] ni {4 5}} { puts stderr "usage: lamx_char.tcl CELL CORNER NETLIST OUTDIR \[SEEDS|-\]"; exit 2 }
+    lassign $argv cell corner netlist outdir seeds
+    # seeds: the file given (- for none), else the committed one of this cell and corner where it exists
+    if {[llength $argv] == 4} { set seeds [lamx::char::seedfile $cell $corner]; if {![file exists $seeds]} { set seeds - } }
+    if {$seeds eq "-"} { set seeds "" }
+    if {[catch {lamx::char::run $cell $corner $netlist $outdir seeds $seeds} r]} {
         puts stderr "lamx_char FAIL $cell $corner: $r"; exit 1
     }
-    puts [format "lamx_char DONE %s %s: %d copies (%d timing points), %d ngspice run(s), %.1f s, worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest" \
-        $cell $corner [dict get $r copies] [dict get $r timing_points] [dict get $r runs] [dict get $r sim_seconds] [expr {100*[dict get $r worst_slew_err]}] [dict get $r floored]]
+    puts [format "lamx_char DONE %s %s: %d copies (%d timing points, %d from seeds), %d run(s) of the bench in %d ngspice run(s), %d simulated copies, %.1f s, worst pin-slew error %.2f %%, %d edge(s) at the driver's fastest" \
+        $cell $corner [dict get $r copies] [dict get $r timing_points] [dict get $r seeded] [dict get $r runs] [dict get $r ngspice_runs] [dict get $r copyruns] [dict get $r sim_seconds] [expr {100*[dict get $r worst_slew_err]}] [dict get $r floored]]
 }

@@ -70,6 +70,9 @@ namespace eval lamx::env {
     variable comb_span 0.6e-9
     variable spopts {method=gear reltol=1e-4 klu}
     variable settle 0.02         ;# outputs must be within 2 % of a rail at the end of a window
+    # most transistors in one ngspice deck (a count): ngspice keeps a model copy per kit transistor (~0.7 MB each), so
+    # a run's copies go into as few near-equal decks as keep each under ~3 GB (every cell of today fits one deck)
+    variable deck_devices 4000
 
     # ---- three-state outputs (.func `three_state`: high impedance while the expression is true) ------------
     # Per copy, an output that is driven before and after the edge is loaded as above.  Otherwise:

@@ -104,7 +104,7 @@ proc lamx::lib::write {corner out {schematic 0}} {
         set r [dict get $results $c]
         set nn ""
         foreach n [dict get $r netnotes] { append nn "; $n" }
-        lappend L "   $c: netlist [lamx::lib::relpath [dict get $r netlist]]; [dict get $r copies] bench copies, [dict get $r timing_points] timing points ([dict get $r floored] at the driver's fastest edge), [dict get $r runs] ngspice runs$nn."
+        lappend L "   $c: netlist [lamx::lib::relpath [dict get $r netlist]]; [dict get $r copies] bench copies, [dict get $r timing_points] timing points ([dict get $r floored] at the driver's fastest edge), [dict get $r runs] bench runs in [dict get $r ngspice_runs] ngspice runs ([dict get $r copyruns] simulated copies)$nn."
     }
     foreach c [dict keys $results] { lappend L "   @bench netlist $c = [lamx::lib::relpath [dict get $results $c netlist]]" }
     set bc [list $lamx::env::drive]

@@ -8,7 +8,7 @@ Corners: the rows of `corners.txt` (tt_025C_1v80: tt, 25 C, 1.80 V; ss_100C_1v60
 | script | does |
 |---|---|
 | (Make) | `make -j liberty`: one target per logic cell and corner, `build/<cell>/char_<corner>/result.tcl` (`char.sh`), then one Liberty per corner (`liberty_write.tcl`) and `lamx.v` (`verilog_write.tcl`, from the first corner of `corners.txt`) |
-| `char.sh CELL CORNER NETLIST OUTDIR` | NLDM characterisation → `OUTDIR/result.tcl` (`lamx_char.tcl`) |
+| `char.sh CELL CORNER NETLIST OUTDIR [SEEDS\|-]` | NLDM characterisation → `OUTDIR/result.tcl` (`lamx_char.tcl`) and `OUTDIR/seeds.txt`; SEEDS the warm-start file (`-` none; default `seeds/<cell>__<corner>.txt` where it exists; see *Warm start*) |
 | `sta_read.sh [LIB..]` | OpenSTA reads each Liberty; any `Warning`/`Error` line fails |
 | `verilog_check.sh [V]` | iverilog compile of lamx.v (with/without `USE_POWER_PINS`, `-gspecify -Wall`, any output fails) + exhaustive testbench whose expected values are the `.func` Liberty expressions evaluated in Tcl |
 | `simcheck.sh CELL CORNER NETLIST [OUTDIR]` | transient function + full-swing check, `build/<cell>/sim_<corner>/delays.txt` |
@@ -46,9 +46,17 @@ The reasons for each choice, and what they bought on real paths, are in `docs/li
   measured carries 0.003 pF. An output's `max_capacitance` is its cell's declaration (`.func`:
   `set max_capacitance {XOR 0.012 ...}`), else the largest load index; `liberty_write` refuses a library whose
   transitions within max_capacitance pass max_transition.
-* **One deck, one transient**: every table point and edge, every pin-capacitance copy, every reference
-  capacitor and every leakage state is a separate copy of the bench in one deck; each copy has one edge at
+* **One transient per run**: every table point and edge, every pin-capacitance copy, every reference
+  capacitor and every leakage state is a separate copy of the bench; each copy has one edge at
   0.2 ns and a window of 4.5 ns (tt) / 6 ns (ss); every output must be within 2 % of a rail at its end.
+  The copies of a run go into one deck, or into as few decks of near-equal size as keep each within
+  `deck_devices` (4000) transistors (ngspice keeps a copy of the kit model per transistor, ~0.7 MB each); every
+  cell of today fits one deck.
+* **Twins**: two timing copies that are the same circuit -- one event switching two outputs, measured at the
+  load index equal to the other output's fixed load (0.003 pF), the same pin edge and slew -- are simulated
+  once; the second (`twin K` in the copy list) is measured on the first one's nodes (XOR-XNOR: 32 of 256 timing
+  copies); cells with a three-state output keep every copy.  `iterations.txt` in the run folder lists each timing
+  copy's capacitor and pin slew per run.
 * **Time step**: 6 ps max plus a breakpoint comb every 3 ps for 0.6 ns after the edge, gear, reltol 1e-4.
 * **Pin capacitance** (`cap_*`, `pincap_load`): the capacitor that gives the driver the same 50 %-50 % delay and
   the same pin slew as the pin does (the larger of the two), linear between reference capacitors simulated in
@@ -75,7 +83,22 @@ The reasons for each choice, and what they bought on real paths, are in `docs/li
   the pull); leakage of an undriven state: output held at VGND and at VDD, the larger.  Same deck, same
   pin-slew iteration; cells without three_state get the same deck as before (byte for byte).
 
-**Run counts** per cell and corner: 3 ngspice runs (max 5) of one deck.
+* **Warm start (seeds)**: `make lib` copies each characterisation's `seeds.txt` to the committed
+  `char/seeds/<cell>__<corner>.txt`: one line per timing copy (twins excluded), its key (`pin side out edge slew_ns
+  load_pF ts`) and the driver-output capacitor (F) it was simulated with in the run that gave its table entry. When
+  the file exists, `char.sh` starts each copy from it instead of run 0's estimate (run 0 still runs: the
+  references, pin capacitances and leakage); a copy without a seed (a new arc or index) keeps the estimate, a seed
+  for no copy is ignored, a malformed line stops the run.  **A seed only sets where the pin-slew iteration
+  starts**: the convergence test is the same (every entry comes from a run in which its pin slew was within 1 % of
+  the index), and a copy whose seed is off (a changed layout, netlist, bench or kit) iterates further (at most
+  `drv_iter` runs, else the run fails as before), so a stale seed costs runs, never accuracy.  With the seeds
+  `make lib` writes, every copy converges in the first timing run at its seed and the same seeds come back, so a
+  clean build (CI) regenerates the committed tables from the committed seeds (t21: committed = regenerated; t16
+  builds them).  The seed file is a prerequisite of its characterisation target; `make lib` copies with `cp -p`,
+  keeping the time of `seeds.txt` (written before `result.tcl`), so refreshing the seeds re-runs nothing.
+
+**Run counts** per cell and corner: from the committed seeds 2 bench runs (run 0 and one run of the timing
+copies); cold (no seeds) 3-4 (max 1 + `drv_iter`); each run one ngspice deck for every cell of today.
 
 ## Liberty (liberty_write.tcl)
 
