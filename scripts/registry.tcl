@@ -4,6 +4,9 @@
 #   tclsh scripts/registry.tcl cells [KIND...]      cell names, sorted (KIND: logic tap fill tie, or physical =
 #                                                   tap fill tie; none = all)
 #   tclsh scripts/registry.tcl get CELL KEY         one declared value (defaults filled in)
+#   tclsh scripts/registry.tcl ports CELL           CELL's ports in the declared order, one a line (see `ports` below)
+#   tclsh scripts/registry.tcl portcheck CELL FILE  exit 0 when the `.subckt CELL` line of SPICE FILE has the
+#                                                   declared order; else exit 1 naming the found and expected order
 #   tclsh scripts/registry.tcl with KEY [KIND...]   the cells (of those kinds) that declare a non-empty KEY
 #   tclsh scripts/registry.tcl corners              corner names (the table's order)
 #   tclsh scripts/registry.tcl corner NAME KEY      one column of a corner (model temp vdd win_ns)
@@ -23,10 +26,15 @@
 #                   labels traded), internal node NODE cut where the layout marks it (lamx::cutmark, <cell>.cuts)
 #   max_capacitance {OUT pF ...}     max_transition {PIN ns ...}
 #   description     one line for datasheets and the Verilog header
+# Derived: the declared port order (lamx::reg::ports; docs/CONVENTIONS.md), the kit's style, a function of
+# `pins` alone: the inputs sorted, then the supplies VGND VNB VPB VPWR, then the outputs sorted (sorted = Tcl
+# `lsort`, by character code: A0 A1 S, XNOR XOR).  Every subcircuit (schematic, lib/lamx.spice, extraction), the
+# Verilog module and every positional instance use it; a physical cell without pins has the supplies alone.
 namespace eval lamx::reg {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable kinds {logic tap fill tie}
     variable physical {tap fill tie}   ;# the kinds without logic (see `kind` above)
+    variable supplies {VGND VNB VPB VPWR}  ;# every cell's supply and bulk ports, in the declared order
     variable keys {kind pins functions three_state peer arccheck chains damage max_capacitance max_transition description}
     variable cache {}
 }
@@ -159,6 +167,34 @@ proc lamx::reg::check_expr {f what e ins} {
 # lamx::reg::get: one key of CELL's declaration
 proc lamx::reg::get {c key} { dict get [cell $c] $key }
 
+# ---- ports: the declared order, and the port list of a subcircuit checked against it ----------------------------
+# lamx::reg::ports: CELL's ports in the declared order (inputs sorted, VGND VNB VPB VPWR, outputs sorted)
+proc lamx::reg::ports {c} {
+    variable supplies
+    set d [cell $c]
+    concat [lsort [dict get $d inputs]] $supplies [lsort [dict get $d outputs]]
+}
+# lamx::reg::subckt_ports: the ports of the one `.subckt CELL` line of SPICE file f (continuation lines joined,
+# parameters name=value dropped, `.subckt` in any case); an error when there is none or more than one
+proc lamx::reg::subckt_ports {f c} {
+    set fh [open $f]; set t [read $fh]; close $fh
+    regsub -all {\n\+} $t { } t
+    set found {}
+    foreach l [split $t \n] {
+        if {[catch {lrange $l 0 1} h] || [string tolower [lindex $h 0]] ne ".subckt" || [lindex $h 1] ne $c} continue
+        lappend found [lmap p [lrange $l 2 end] { if {[string first = $p] >= 0} continue; set p }]
+    }
+    if {[llength $found] != 1} { error "$f: [llength $found] lines .subckt $c (one wanted)" }
+    lindex $found 0
+}
+# lamx::reg::port_order: {} when the .subckt CELL line of SPICE file f has the declared order, else why not
+proc lamx::reg::port_order {c f} {
+    set want [ports $c]
+    set got [subckt_ports $f $c]
+    if {$got eq $want} { return {} }
+    return "$f: .subckt $c ports in the order {$got}, expected the declared order {$want} (inputs sorted, VGND VNB VPB VPWR, outputs sorted: docs/CONVENTIONS.md)"
+}
+
 # ---- corners: char/corners.txt, one row per corner, keyed by the long name (tt_025C_1v80) ----------------
 proc lamx::reg::corner_table {} {
     variable root
@@ -208,6 +244,7 @@ proc lamx::reg::json {} {
         foreach k {kind description} { lappend f "[json_str $k]:[json_str [dict get $d $k]]" }
         lappend f "[json_str physical]:[expr {[dict get $d physical] ? "true" : "false"}]"
         foreach k {inputs outputs} { lappend f "[json_str $k]:[json_list [dict get $d $k]]" }
+        lappend f "[json_str ports]:[json_list [ports $c]]"
         foreach k {functions three_state max_capacitance max_transition} { lappend f "[json_str $k]:[json_dict [dict get $d $k]]" }
         lappend cs "[json_str $c]:{[join $f ,]}"
     }
@@ -223,11 +260,18 @@ if {[info exists argv0] && [file tail $argv0] eq "registry.tcl"} {
         switch -- [lindex $argv 0] {
             cells   { set out [lamx::reg::cells {*}[lrange $argv 1 end]] }
             get     { set out [list [lamx::reg::get {*}[lrange $argv 1 2]]] }
+            ports   { set out [lamx::reg::ports [lindex $argv 1]] }
+            portcheck {
+                if {[llength $argv] != 3} { error "usage: registry.tcl portcheck CELL FILE" }
+                set why [lamx::reg::port_order {*}[lrange $argv 1 2]]
+                if {$why ne ""} { puts $why; exit 1 }
+                set out [list "[lindex $argv 2]: .subckt [lindex $argv 1] ports in the declared order"]
+            }
             with    { set out {}; foreach c [lamx::reg::cells {*}[lrange $argv 2 end]] { if {[llength [lamx::reg::get $c [lindex $argv 1]]]} { lappend out $c } } }
             corners { set out [lamx::reg::corners] }
             corner  { set out [list [lamx::reg::corner {*}[lrange $argv 1 2]]] }
             json    { set out [list [lamx::reg::json]] }
-            default { error "usage: registry.tcl cells [KIND...] | get CELL KEY | with KEY [KIND...] | corners | corner NAME KEY | json" }
+            default { error "usage: registry.tcl cells [KIND...] | get CELL KEY | ports CELL | portcheck CELL FILE | with KEY [KIND...] | corners | corner NAME KEY | json" }
         }
     } m]
     if {$rc} { puts stderr $m; exit 2 }

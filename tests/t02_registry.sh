@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 # t02 registry: every cell folder is complete (.tcl layout proc, .spice schematic whose subckt ports are the
-# .func pins plus the supplies, .func declaration read clean by scripts/registry.tcl); the corner table reads
+# .func pins plus the supplies in the declared order, .func declaration read clean by scripts/registry.tcl); the
+# declared order (registry `ports`: inputs sorted, VGND VNB VPB VPWR, outputs sorted) is checked against orders
+# typed here, and schematic copies with two ports exchanged (tests/lib.sh port_pairs) are refused by `portcheck`
+# while a copy written the same way with nothing exchanged passes; the corner table reads
 # clean and every row's long name agrees with its columns; Make, shell and the JSON view list the same cells and
 # corners. Damaged copies of a .func and of the corner table (one defect each) must be refused, and a copy
 # written the same way with no defect must pass. No script outside tests/ and the cell folders types a list of
@@ -9,20 +12,39 @@ LAMX_TEST_NO_KIT=1
 . "$(dirname "$0")/lib.sh"
 d=$root/build/tests/t02_registry; rm -rf "$d"; mkdir -p "$d"
 
-# 1. every cell folder complete; registry reads it; schematic ports = pins + supplies
+# 1. every cell folder complete; registry reads it; schematic ports = pins + supplies, in the declared order
 cells=$(tclsh scripts/registry.tcl cells) || die "registry cannot read the cells"
 [ -n "$cells" ] || die "no cells"
 for c in $cells; do
   for f in tcl spice func; do [ -s "cells/$c/$c.$f" ] || die "$c: no cells/$c/$c.$f"; done
-  want=$(tclsh <(echo 'source scripts/registry.tcl; set d [lamx::reg::cell [lindex $argv 0]]
-    puts [lsort [concat [dict get $d inputs] [dict get $d outputs] VGND VNB VPB VPWR]]') "$c") || die "$c: registry"
-  got=$(sed -n "s/^\.subckt $c //Ip" "cells/$c/$c.spice" | tr ' ' '\n' | grep -v '^$' | sort | tr '\n' ' ')
-  kind=$(tclsh scripts/registry.tcl get "$c" kind)
-  if [ "$kind" = logic ]; then
-    [ "$(echo $got)" = "$(echo $want)" ] || die "$c: schematic ports [$got] != .func pins + supplies [$want]"
-  fi
+  want=$(tclsh scripts/registry.tcl ports "$c") || die "$c: registry ports"
+  # the declared order built here from the .func's pins: inputs sorted, the supplies, outputs sorted
+  own=$(tclsh <(echo 'source scripts/registry.tcl; set d [lamx::reg::cell [lindex $argv 0]]
+    puts [concat [lsort [dict get $d inputs]] VGND VNB VPB VPWR [lsort [dict get $d outputs]]]') "$c") || die "$c: registry"
+  [ "$(echo $want)" = "$own" ] || die "$c: registry ports [$(echo $want)] != inputs sorted, supplies, outputs sorted [$own]"
+  got=$(sed -n "s/^\.subckt $c //Ip" "cells/$c/$c.spice")
+  [ "$(echo $got)" = "$(echo $want)" ] || die "$c: schematic ports [$(echo $got)] != the declared order [$(echo $want)]"
+  tclsh scripts/registry.tcl portcheck "$c" "cells/$c/$c.spice" >/dev/null || die "$c: portcheck refuses its schematic"
 done
-result "registry: $(echo $cells | wc -w) cells ($(for k in logic tap fill tie; do n=$(tclsh scripts/registry.tcl cells $k | wc -l); [ $n -gt 0 ] && printf '%s %s, ' $n $k; done | sed 's/, $//')), each folder complete"
+result "registry: $(echo $cells | wc -w) cells ($(for k in logic tap fill tie; do n=$(tclsh scripts/registry.tcl cells $k | wc -l); [ $n -gt 0 ] && printf '%s %s, ' $n $k; done | sed 's/, $//')), each folder complete, schematic ports in the declared order"
+
+# 1b. schematic copies with two ports exchanged in the .subckt line are refused (naming both orders); a copy
+#     written the same way with nothing exchanged passes
+mkdir -p "$d/ports"; n=0
+for c in $cells; do
+  swap_ports spice "cells/$c/$c.spice" "$c" VGND VGND "$d/ports/$c.same.spice" || die "$c: control copy"
+  cmp -s "cells/$c/$c.spice" "$d/ports/$c.same.spice" || die "$c: the control copy differs"
+  tclsh scripts/registry.tcl portcheck "$c" "$d/ports/$c.same.spice" >/dev/null || die "$c: control copy refused"
+  while read -r p q; do
+    f=$d/ports/$c.$p-$q.spice
+    swap_ports spice "cells/$c/$c.spice" "$c" "$p" "$q" "$f" && ! cmp -s "cells/$c/$c.spice" "$f" || die "$c: could not exchange $p and $q"
+    if m=$(tclsh scripts/registry.tcl portcheck "$c" "$f"); then die "damage not caught: $c $p and $q exchanged"; fi
+    grep -q "in the order {.*}, expected the declared order {$(tclsh scripts/registry.tcl ports "$c" | paste -sd' ')}" <<<"$m" ||
+      die "$c ($p, $q exchanged): message does not name both orders: $m"
+    n=$((n+1))
+  done < <(port_pairs "$c")
+done
+result "refused: $n schematic copies with two ports exchanged (every cell: port_pairs); every control copy passes"
 
 # 2. Make, shell and JSON agree
 mk=$(make -s -p -n -f Makefile 2>/dev/null | sed -n 's/^CELLS := //p' | head -1)
@@ -74,6 +96,27 @@ func_case "peer from another library" fail "$ok
 set peer {hd {{sky130_fd_sc_hs__inv_1 {A A Y Y}}}}"
 func_case "peer control"           pass "$ok
 set peer {hd {{sky130_fd_sc_hd__inv_1 {A A Y Y}}}}"
+# the declared port order on a one-cell tree, against orders typed here (kit style: inputs sorted, supplies,
+# outputs sorted, whatever the order of `pins`)
+ports_case() {
+  printf '%s\n' "$2" > "$d/root/cells/lamx__t_1/lamx__t_1.func"
+  local got; got=$(tclsh "$d/root/scripts/registry.tcl" ports lamx__t_1 2>&1 | paste -sd' ') || die "ports case $1: $got"
+  [ "$got" = "$3" ] || die "ports case $1: [$got], want [$3]"
+  result "ports: $1 -> $got"
+}
+ports_case "inputs unsorted" 'set kind logic
+set pins {S input A1 input A0 input X output}
+set functions {X "(A0&!S) | (A1&S)"}
+set damage {swap {A0 X}}' "A0 A1 S VGND VNB VPB VPWR X"
+ports_case "output declared first" 'set kind logic
+set pins {Z output TE input A input}
+set functions {Z "!A"}
+set damage {swap {A Z}}' "A TE VGND VNB VPB VPWR Z"
+ports_case "two outputs" 'set kind logic
+set pins {B input A input XOR output XNOR output}
+set functions {XOR "A^B" XNOR "!(A^B)"}
+set damage {swap {A B}}' "A B VGND VNB VPB VPWR XNOR XOR"
+ports_case "a fill (no pins)" 'set kind fill' "VGND VNB VPB VPWR"
 # corner table: a name that disagrees with its columns, a short row, no header
 corner_case() {
   printf '%s\n' "$3" > "$d/root/char/corners.txt"
