@@ -37,7 +37,7 @@ kit:
 
 # ---- per cell: layout, extraction, characterisation, simulation check, comparison -----------------------------
 define CELL_RULES
-build/$(1)/layout/$(1).gds: cells/$(1)/$(1).tcl $(COMMON) | kit
+build/$(1)/layout/$(1).gds: cells/$(1)/$(1).tcl cells/$(1)/$(1).func scripts/registry.tcl $(COMMON) | kit
 	bash scripts/cell.sh $(1)
 build/$(1)/ext/$(1).spice: build/$(1)/layout/$(1).gds signoff/extract.sh signoff/extract.tcl
 	bash signoff/extract.sh $(1) rc

@@ -1,5 +1,6 @@
 # lamx_draw.tcl -- small Magic procs that assemble lamxlib cells. Units: microns unless stated.
 # Needs template/lamx_template.tcl sourced first.  One proc, one job.
+source [file join [file dirname [file normalize [info script]]] .. scripts registry.tcl]   ;# declared port order
 
 namespace eval lamx {
     variable cell ""      ;# cell being drawn
@@ -115,7 +116,7 @@ proc lamx::tag {net layer x y {kind signal} {dir input}} {
     lamx::setbox $x $y $x $y
     label $net c $layer
     if {$kind eq "internal"} return
-    port make [lamx::next_port]
+    port make [lamx::port_index $net]
     switch $kind {
         power  { port use [expr {$net eq "VGND" ? "ground" : "power"}]; port class bidirectional }
         bulk   { port use [expr {$net eq "VNB" ? "ground" : "power"}]; port class bidirectional }
@@ -123,11 +124,13 @@ proc lamx::tag {net layer x y {kind signal} {dir input}} {
     }
 }
 
-# lamx::next_port: next free port index of the cell being drawn
-proc lamx::next_port {} {
-    variable portn
-    if {![info exists portn($lamx::cell)]} { set portn($lamx::cell) 0 }
-    return [incr portn($lamx::cell)]
+# lamx::port_index: the port index (1 = first) of net in the declared order of the cell being drawn
+# (lamx::reg::ports: inputs sorted, VGND VNB VPB VPWR, outputs sorted), so the .mag, its LEF and a Magic
+# extraction list the ports as the schematic does; a label that is no declared port is refused
+proc lamx::port_index {net} {
+    set i [lsearch -exact [lamx::reg::ports $lamx::cell] $net]
+    if {$i < 0} { error "lamx::tag: $net is not a port of $lamx::cell (declared: [lamx::reg::ports $lamx::cell])" }
+    return [incr i]
 }
 
 # lamx::fet: place one transistor with magic::gencell, gate centred at x, diffusion centred at y (um)

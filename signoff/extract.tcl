@@ -6,24 +6,30 @@
 #      that has two ports and no device, e.g. the tap's VPWR+VPB: physical cells are not extracted in rc mode.)
 # the layout as shipped: the cell's GDS (written by lamx::cell_end beside its .mag) is read back and extracted,
 # so a shape Magic's GDS writer drops (a contact it cannot cut, e.g.) is an open here too; without a GDS, the .mag.
-# env LAMX_PORTS: the cell's ports in order (signoff/extract.sh reads them from the hand schematic's .subckt line)
+# env LAMX_PORTS: the cell's ports in the declared order (signoff/extract.sh: tclsh scripts/registry.tcl ports CELL);
+# port i of the subcircuit is the i-th of them, whatever index the layout gave its label
 set c $env(LAMX_CELL)
 set g [file join [lindex $env(LAMX_PATHS) 0] $c.gds]
+# number_ports SRC: the label of each declared port (LAMX_PORTS, in order) becomes port 1, 2, ... of the top cell
+proc number_ports {src} {
+    select top cell
+    set i 0
+    foreach name $::env(LAMX_PORTS) {
+        incr i
+        if {[catch {findlabel $name}]} { puts "NOPORT $name: no label $name in $src"; quit -noprompt }
+        # GDS text carries no port flags (port make); a .mag label is a port already, numbered as it was drawn
+        if {[port exists]} { port index $i } else { port make $i }
+    }
+}
 if {[file exists $g]} {
     gds read $g
     load $c
-    # GDS text carries no port flags: the labels of the schematic's ports (LAMX_PORTS, in its order) become ports
-    select top cell
-    set i 0
-    foreach name $env(LAMX_PORTS) {
-        incr i
-        if {[catch {findlabel $name}]} { puts "NOPORT $name: no label $name in $g"; quit -noprompt }
-        port make $i
-    }
+    number_ports $g
     puts "EXTRACT_SOURCE $g"
 } else {
     foreach p $env(LAMX_PATHS) { addpath $p }
     load $c -silent
+    number_ports [lindex $env(LAMX_PATHS) 0]/$c.mag
     puts "EXTRACT_SOURCE [lindex $env(LAMX_PATHS) 0]/$c.mag"
 }
 select top cell
