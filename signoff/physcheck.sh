@@ -3,8 +3,9 @@
 # for every limit and its reason, docs/datasheets/<cell>.md for the page):
 #   rails   each met1 rail covers its band from the left to the right edge and carries its pin (GDS)
 #   ports   Magic's extraction (signoff/extract.sh lvs: two ports joined by a conductor written as a zero-ohm
-#           resistor) has the four supply pins, joined exactly as the kind declares (tap: VPB+VPWR, VNB+VGND;
-#           fill: none), and so has the hand netlist cells/<cell>/<cell>.spice
+#           resistor) has the four supply pins in the declared order (VGND VNB VPB VPWR: tclsh scripts/registry.tcl
+#           ports CELL), joined exactly as the kind declares (tap: VPB+VPWR, VNB+VGND; fill: none), and so has
+#           the hand netlist cells/<cell>/<cell>.spice
 #   lvs     netgen (signoff/lvs.sh) against the hand netlist, when that has an element to compare (the tap's
 #           two zero-ohm ties; a netlist with no element at all is "Not checked" by netgen)
 #   leak    ngspice .op of the Magic extraction at every corner of char/corners.txt: between any two groups

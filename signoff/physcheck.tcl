@@ -165,17 +165,20 @@ proc lamx::pc::main {cell kind magdir out corners lvs} {
     set hand [subckt [file join $root cells $cell $cell.spice] $cell]
     set want [declared_groups $kind]
     set sup [lsort $lamx::phys::supplies]
+    # the ports in the declared order (the registry: the supplies VGND VNB VPB VPWR), not only as a set
+    set order [lamx::reg::ports $cell]
+    if {[lsort $order] ne $sup} { error "registry: $cell declares ports {$order}, the physical cells' supplies are {$sup}" }
     set ge [groups [dict get $ext ports] [dict get $ext elements]]
     set gh [groups [dict get $hand ports] [dict get $hand elements]]
     put groups_declared [lmap g $want {join $g +}]
     put groups_extracted [lmap g $ge {join $g +}]
     put groups_schematic [lmap g $gh {join $g +}]
     set why {}
-    if {[lsort [dict get $ext ports]] ne $sup} { lappend why "extracted ports {[dict get $ext ports]}, want {$sup}" }
-    if {[lsort [dict get $hand ports]] ne $sup} { lappend why "schematic ports {[dict get $hand ports]}, want {$sup}" }
+    if {[dict get $ext ports] ne $order} { lappend why "extracted ports in the order {[dict get $ext ports]}, expected the declared order {$order}" }
+    if {[dict get $hand ports] ne $order} { lappend why "schematic ports in the order {[dict get $hand ports]}, expected the declared order {$order}" }
     if {$ge ne $want} { lappend why "extracted ties {[lmap g $ge {join $g +}]}, declared {[lmap g $want {join $g +}]}" }
     if {$gh ne $want} { lappend why "schematic ties {[lmap g $gh {join $g +}]}, declared {[lmap g $want {join $g +}]}" }
-    gate ports [expr {![llength $why]}] [expr {[llength $why] ? [join $why {; }] : "ports $sup; joined inside the cell: [expr {[llength $want] < [llength $sup] ? [join [lmap g $want {if {[llength $g] > 1} {join $g +} else continue}] {, }] : {none}}] (Magic extraction and schematic)"}]
+    gate ports [expr {![llength $why]}] [expr {[llength $why] ? [join $why {; }] : "ports $order (the declared order); joined inside the cell: [expr {[llength $want] < [llength $sup] ? [join [lmap g $want {if {[llength $g] > 1} {join $g +} else continue}] {, }] : {none}}] (Magic extraction and schematic)"}]
     switch -- $lvs {
         pass { gate lvs 1 "netgen: unique match, every property exact, same device table (signoff/lvs.sh)" }
         fail { gate lvs 0 "netgen LVS against cells/$cell/$cell.spice failed (see [rel [file join $out lvs]])" }

@@ -2,6 +2,13 @@
 # t13 netgen LVS of each logic cell (Magic extraction) against its hand-written schematic: unique match, no
 # property errors, W and L exact (our setup: tolerance 0, not the kit's 1 %), same device table (model w l nf m).
 # Limits: a schematic W or L one 0.005 um grid step off fails, the exact value passes; fingers and m count.
+# Port order: netgen pairs pins by name, so two ports exchanged in the schematic's .subckt line (body untouched)
+# match there; lvs.sh's port-order check (the declared order, scripts/registry.tcl ports) must fail each such copy
+# with a message naming both orders -- every logic cell: two inputs, two outputs, an input and an output,
+# VGND/VPWR, VNB/VPB (tests/lib.sh port_pairs); every tap cell (the physical kind whose ties netgen compares;
+# a fill's element-free schematic is judged by physcheck's ports gate, t19): VGND/VPWR, VNB/VPB -- and a control
+# written the same way with nothing exchanged passes.  An extracted netlist with two ports exchanged is refused
+# by the same check.
 . "$(dirname "$0")/lib.sh"
 make -s layouts || die "make layouts failed"
 d=$root/build/tests/t13_lvs; rm -rf "$d"; mkdir -p "$d"
@@ -67,3 +74,30 @@ done
 # 4. the verdict refuses a run whose log lacks our setup's marker (the kit's setup alone)
 expect_fail "verdict without lvs_setup.tcl's marker" bash signoff/lvs_verdict.sh "$d/p4_w1.01/kit.rpt" x "$d/p4_w1.01/kit.log"
 result "lvs: W/L exact to the 0.005 um grid, fingers/m counted; the kit's 1 % alone would have passed P4 at 1.005 and 1.01"
+
+# 5. port order: ports exchanged in the schematic's .subckt line fail, the control (nothing exchanged) passes
+mkdir -p "$d/ports"
+n=0
+for c in "${logic[@]}" $(tclsh scripts/registry.tcl cells tap); do
+  sch=cells/$c/$c.spice
+  f=$d/ports/$c.same.spice; swap_ports spice "$sch" "$c" VGND VGND "$f" || die "$c: control copy"
+  cmp -s "$sch" "$f" || die "$c: the control copy differs from the schematic"
+  ours ports_${c}_same "$c" "$f" > "$d/ports/$c.same.out" || { cat "$d/ports/$c.same.out"; die "$c: control copy (nothing exchanged) fails LVS"; }
+  while read -r p q; do
+    f=$d/ports/$c.$p-$q.spice; swap_ports spice "$sch" "$c" "$p" "$q" "$f" || die "$c: could not exchange $p and $q"
+    ! cmp -s "$sch" "$f" || die "$c: exchanging $p and $q changed nothing"
+    o=$d/ports/$c.$p-$q.out
+    if ours ports_${c}_$p-$q "$c" "$f" > "$o" 2>&1; then cat "$o"; die "damage not caught: $c ports $p and $q exchanged in the schematic's .subckt line"; fi
+    grep -q "^LVS $c: FAIL (port order of the schematic) .*expected the declared order {$(tclsh scripts/registry.tcl ports "$c" | paste -sd' ')}" "$o" ||
+      { cat "$o"; die "$c ($p, $q exchanged): no port-order message naming the expected order"; }
+    # netgen alone (pins paired by name) still matches: the port check is what fails it
+    grep -q "^LVS $c: match" "$o" || { cat "$o"; die "$c ($p, $q exchanged): netgen did not match by name (the case no longer isolates the port order)"; }
+    result "caught: $c ports $p and $q exchanged in the schematic's .subckt line (the port order fails it; netgen alone: match)"; n=$((n+1))
+  done < <(port_pairs "$c")
+  # the extracted netlist of the control run, two ports exchanged: refused by the check lvs.sh applies to it
+  e=$d/ports_${c}_same/ext/$c.spice
+  tclsh scripts/registry.tcl portcheck "$c" "$e" >/dev/null || die "$c: the extracted netlist is not in the declared order"
+  read -r p q < <(port_pairs "$c"); swap_ports spice "$e" "$c" "$p" "$q" "$d/ports/$c.ext.spice" || die "$c: extracted copy"
+  expect_fail "$c extracted netlist with $p and $q exchanged" tclsh scripts/registry.tcl portcheck "$c" "$d/ports/$c.ext.spice"
+done
+result "lvs: $n schematics with two ports exchanged in the .subckt line fail on the port order (netgen alone matched each by name); every control passes"

@@ -4,6 +4,8 @@
 # made the same way pass:
 #   every physical cell  a met1 bridge VGND->VPWR (leakage), the VGND rail cut 0.10 um (rails), an untouched copy
 #   every tap-kind cell  its ntap contact removed, its ptap contact removed (ties: ports, LVS, resistance)
+#   every physical cell  the passing run's extraction with VGND/VPWR, or VNB/VPB, exchanged in its .subckt line
+#                        (ports alone: the declared order), and the same copy with nothing exchanged (passes)
 # Limit cases, each a case just past the limit that must fail by that gate alone and one just inside that passes:
 #   rails       each rail cut by one 0.005 um grid step (fail) / by 0 (the same cut code, pass)
 #   leakage     every pair of pin groups: a resistor added to the extracted netlist so the pair leaks 1.2x the
@@ -135,7 +137,27 @@ for c in "${phys[@]}"; do
     done
   done < <(grep '^r ' "$T/ok_$c/result.txt")
 done
+# port order: the extraction's .subckt line with two supplies exchanged (body untouched), and the control
+for c in "${phys[@]}"; do
+  for pq in "VGND VGND" "VGND VPWR" "VNB VPB"; do
+    read -r p q <<<"$pq"; n=ports_${c}_${p}_$q; mkdir -p "$N/$n"; cp -r "$T/ok_$c/ext" "$N/$n/"
+    [ -d "$T/ok_$c/rnet" ] && cp -r "$T/ok_$c/rnet" "$N/$n/"
+    swap_ports spice "$T/ok_$c/ext/$c.spice" "$c" "$p" "$q" "$N/$n/ext/$c.spice" || die "$n: could not exchange $p and $q"
+    if [ "$p" = "$q" ]; then cmp -s "$T/ok_$c/ext/$c.spice" "$N/$n/ext/$c.spice" || die "$n: the control differs"
+    else ! cmp -s "$T/ok_$c/ext/$c.spice" "$N/$n/ext/$c.spice" || die "$n: nothing exchanged"; fi
+    run $n -c "${corners[0]}" --netlists "$N/$n" "$c"
+  done
+done
 par2_wait
+for c in "${phys[@]}"; do
+  verdict ports_${c}_VGND_VGND 0
+  for pq in "VGND VPWR" "VNB VPB"; do
+    read -r p q <<<"$pq"; verdict ports_${c}_${p}_$q 1 ports
+    grep -q "^gate ports FAIL extracted ports in the order .*expected the declared order {$(tclsh scripts/registry.tcl ports "$c" | paste -sd' ')}" "$T/ports_${c}_${p}_$q/result.txt" ||
+      die "ports_${c}_${p}_$q: the ports gate does not name both orders"
+  done
+  result "caught: $c extraction with VGND/VPWR, VNB/VPB exchanged in its .subckt line (ports alone); the control passes"
+done
 nl=0
 for c in "${phys[@]}"; do
   lim=$(res "$T/ok_$c/result.txt" leak_limit_A | awk '{print $1}')
