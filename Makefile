@@ -91,7 +91,7 @@ build/lib/lamx.lef: $(LAYOUTS) views/lef.sh views/lef_cell.tcl views/lef_merge.t
 	bash views/lef.sh $@ $(CELLS)
 
 # the library netlist view: the hand schematics in one file
-build/lib/lamx.spice: $(foreach c,$(CELLS),cells/$(c)/$(c).spice) views/spice_lib.tcl | kit
+build/lib/lamx.spice: $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/$(c).func) views/spice_lib.tcl scripts/registry.tcl | kit
 	mkdir -p build/lib
 	tclsh views/spice_lib.tcl $@ $(CELLS)
 

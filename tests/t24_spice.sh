@@ -1,6 +1,10 @@
 #!/usr/bin/env bash
-# t24 library netlist view: lib/lamx.spice equals the regenerated build/lib/lamx.spice; every logic cell's
-# subckt has the .func pins plus VGND VNB VPB VPWR; with the kit's models at the first corner of
+# t24 library netlist view: lib/lamx.spice equals the regenerated build/lib/lamx.spice; every cell's subckt has
+# its ports in the declared order (scripts/registry.tcl ports: the .func inputs sorted, VGND VNB VPB VPWR, the
+# outputs sorted), in lib/lamx.spice and in the op check below; copies of the library netlist with two ports of one
+# subckt line exchanged (every cell, tests/lib.sh port_pairs) are refused, a copy written the same way with
+# nothing exchanged passes, and views/spice_lib.tcl refuses to write a library from a schematic whose ports are
+# exchanged (a one-cell tree; its control tree passes); with the kit's models at the first corner of
 # char/corners.txt, an ngspice operating point of every cell at every input vector (ideal sources, no load)
 # gives the .func value within 5 % of VDD.  A three-state output (.func three_state) is checked with simcheck's
 # weak pull (r_weak) to VDD and, in a second copy, to VGND: where undriven it must follow the pull, where driven
@@ -36,8 +40,8 @@ set checks {}; set k 0; set bad 0
 foreach c [lamx::reg::cells logic] {
     set fn [lamx::env::read_func $c]
     if {![regexp -line "^\\.subckt $c (.*)$" $txt -> ports]} { puts "FAIL $c: no subckt"; incr bad; continue }
-    set want [lsort [concat [dict get $fn inputs] [dict get $fn outputs] VGND VNB VPB VPWR]]
-    if {[lsort $ports] ne $want} { puts "FAIL $c: ports {$ports}, want {$want}"; incr bad; continue }
+    set want [lamx::reg::ports $c]
+    if {$ports ne $want} { puts "FAIL $c: ports in the order {$ports}, want the declared order {$want}"; incr bad; continue }
     set ins [dict get $fn inputs]; set n [llength $ins]
     set tso [lmap o [dict get $fn outputs] { if {![dict exists $fn three_state $o]} continue; set o }]
     for {set v 0} {$v < (1 << $n)} {incr v} {
@@ -100,6 +104,34 @@ if {$lcell ne ""} {
 exit $fail
 TCL
 }
+# port order: every cell of the library netlist; copies with two ports exchanged are refused, the control passes
+n=0; mkdir -p $d/ports
+for c in $(tclsh scripts/registry.tcl cells); do
+  for l in lib/lamx.spice build/lib/lamx.spice; do tclsh scripts/registry.tcl portcheck $c $l >/dev/null || die "$(tclsh scripts/registry.tcl portcheck $c $l)"; done
+  swap_ports spice build/lib/lamx.spice $c VGND VGND $d/ports/$c.same.spice && cmp -s build/lib/lamx.spice $d/ports/$c.same.spice || die "$c: control copy"
+  tclsh scripts/registry.tcl portcheck $c $d/ports/$c.same.spice >/dev/null || die "$c: control copy refused"
+  while read -r p q; do
+    f=$d/ports/$c.$p-$q.spice
+    swap_ports spice build/lib/lamx.spice $c $p $q $f && ! cmp -s build/lib/lamx.spice $f || die "$c: could not exchange $p and $q"
+    if tclsh scripts/registry.tcl portcheck $c $f >/dev/null; then die "damage not caught: $c ports $p and $q exchanged in lamx.spice"; fi
+    n=$((n+1))
+  done < <(port_pairs $c)
+done
+result "spice: every subckt of lib/lamx.spice in the declared order; $n copies with two ports exchanged refused"
+# the writer: a one-cell tree (views/, scripts/registry.tcl, the cell's folder) whose schematic has its first two
+# ports exchanged must be refused; the same tree with the schematic as it is writes the library
+c=$(tclsh scripts/registry.tcl cells logic | head -1)
+read -r p q < <(port_pairs $c)
+for t in same bad; do
+  r=$d/tree_$t; mkdir -p $r/views $r/scripts $r/cells; cp views/spice_lib.tcl $r/views/; cp scripts/registry.tcl $r/scripts/; cp -r cells/$c $r/cells/
+  [ $t = bad ] && { swap_ports spice cells/$c/$c.spice $c $p $q $r/cells/$c/$c.spice || die "tree copy"; }
+done
+tclsh $d/tree_same/views/spice_lib.tcl $d/tree_same/lamx.spice $c > /dev/null || die "spice_lib refuses the control tree"
+expect_fail "spice_lib.tcl writing $c with $p and $q exchanged" tclsh $d/tree_bad/views/spice_lib.tcl $d/tree_bad/lamx.spice $c
+[ ! -e $d/tree_bad/lamx.spice ] || die "spice_lib left a library behind after refusing"
+# the op check reads the port order too: the library with the first pair of a logic cell exchanged fails it
+mkdir -p $d/swap; swap_ports spice build/lib/lamx.spice $c $p $q $d/swap/lamx.spice || die "swap copy"
+expect_fail "op check of the library with $c's $p and $q exchanged" check $d/swap/lamx.spice $d/swap
 check $root/build/lib/lamx.spice $d/ok || die "library netlist op check"
 expect_fail "XOR and XNOR traded inside the library netlist" check $d/bad/lamx.spice $d/bad
 # every three-state cell: the gates of the devices its three_state input(s) drive in the output stack put on the
@@ -151,4 +183,4 @@ for c in $tso; do
     result "$(tail -1 $o.verdicts)"
   done
 done
-result "spice: lib/lamx.spice = regenerated; ports match .func; op point right at every vector ($K1), three-state outputs against a weak pull"
+result "spice: lib/lamx.spice = regenerated; ports in the declared order; op point right at every vector ($K1), three-state outputs against a weak pull"

@@ -1,7 +1,9 @@
 # spice_lib.tcl OUT CELL... : the library netlist view (like the kit's sky130_fd_sc_hd.spice): the hand-written
 # schematic of every cell (cells/<cell>/<cell>.spice, the LVS references) in one file, in the order given.
-# Written to OUT.tmp and renamed, so a failed run leaves no file.
+# Written to OUT.tmp and renamed, so a failed run leaves no file.  A cell whose .subckt ports are not in the
+# declared order (scripts/registry.tcl ports CELL: inputs sorted, VGND VNB VPB VPWR, outputs sorted) is refused.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts registry.tcl]
 lassign $argv out
 set cells [lrange $argv 1 end]
 if {$out eq "" || [llength $cells] == 0} { puts stderr "usage: tclsh views/spice_lib.tcl OUT CELL..."; exit 2 }
@@ -14,6 +16,8 @@ foreach c $cells {
     set f [open $p]; set s [string trim [read $f]]; close $f
     set n [regexp -all -line "^\\.subckt\\s+$c\\s" $s]
     if {$n != 1 || ![regexp -line {^\.ends\s*$} $s]} { puts stderr "spice_lib: $p must hold one .subckt $c ... .ends"; exit 1 }
+    set why [lamx::reg::port_order $c $p]
+    if {$why ne ""} { puts stderr "spice_lib: $why"; exit 1 }
     append txt "\n$s\n"
 }
 set f [open $out.tmp w]; puts -nonewline $f $txt; close $f
