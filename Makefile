@@ -107,7 +107,7 @@ LIBS := $(foreach k,$(CORNERS),build/lib/lamx__$(k).lib)
 liberty: $(LIBS)
 
 # Verilog: specify delays from the first corner of char/corners.txt
-build/lib/lamx.v: build/lib/lamx__$(firstword $(CORNERS)).lib char/verilog_write.tcl char/lamx_report.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).func)
+build/lib/lamx.v: build/lib/lamx__$(firstword $(CORNERS)).lib char/verilog_write.tcl char/lamx_report.tcl scripts/registry.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).func)
 	bash scripts/tcl.sh char/verilog_write.tcl $< $@
 
 verilog: build/lib/lamx.v

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # verilog_check.sh [LAMX.v] -- iverilog must compile lamx.v cleanly (with and without
 # USE_POWER_PINS, with specify), and the exhaustive testbench (expected values from the .func,
-# evaluated in Tcl) must pass.  Any compiler output counts as a failure.
+# evaluated in Tcl) must pass.  Any compiler output counts as a failure.  Every module's ports must be in the
+# declared order (char/verilog_ports.tcl: the testbench connects by name, so only this sees two ports exchanged).
 set -uo pipefail
 source "$(dirname "$0")/../scripts/kit.sh"
 # Work folder: $VCHECK_DIR (default build/lib/vcheck).  The testbench generator reads the Liberty the model
@@ -21,4 +22,6 @@ for opt in "" "-DUSE_POWER_PINS"; do
   echo "$res" | grep -E "PASS|FAIL"
   echo "$res" | grep -q "^PASS lamx.v functional" || fail=1
 done
+tclsh "$LAMX_ROOT/char/verilog_ports.tcl" "$v" > "$d/ports.txt" || fail=1
+grep -e '^FAIL' -e '^PASS' "$d/ports.txt"
 exit $fail

@@ -1,6 +1,8 @@
 # verilog_write.tcl -- write build/lib/lamx.v: one behavioural module per cell (function from
 # cells/<cell>/<cell>.func), specify delays from the first corner's Liberty at slew index_1[1] and load
 # index_2[1] (0.1 ns, 0.003 pF with the default indices), power pins under `ifdef USE_POWER_PINS.
+# Module ports in the declared order (scripts/registry.tcl ports CELL: inputs sorted, VGND VNB VPB VPWR, outputs
+# sorted), the subcircuit's; without USE_POWER_PINS the same order less the supplies.
 # A three-state output (.func three_state): `assign O = (three_state) ? 1'bz : function;` and, per pin P with
 # three_state_enable and three_state_disable groups (one per side state with when, or one without; each edge in
 # exactly one group), one six-delay path
@@ -18,14 +20,23 @@ proc lamx::vlog::expr_v {e} {
     if {[string first "'" $e] >= 0} { error "postfix ' not supported" }
     string map {"!" "~" "*" "&" "+" "|"} $e
 }
-proc lamx::vlog::supplies {cell} {
-    set f [file join $lamx::env::root cells $cell $cell.spice]
-    set fh [open $f]; set t [read $fh]; close $fh
-    regsub -all {\n\+} $t { } t
-    regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $t -> p
-    set r {}
-    foreach x $p { if {$x in {VGND VNB VPB VPWR}} { lappend r $x } }
-    return $r
+# the module header of cell: lines "module CELL (" .. ");" with its ports in the declared order, the supplies
+# between `ifdef USE_POWER_PINS and `endif (a comma after the inputs and after the supplies when outputs follow)
+proc lamx::vlog::header {cell} {
+    set sup $lamx::reg::supplies
+    set ps [lamx::reg::ports $cell]
+    set ins [lrange $ps 0 [expr {[lsearch -exact $ps [lindex $sup 0]] - 1}]]
+    set outs [lrange $ps [expr {[lsearch -exact $ps [lindex $sup end]] + 1}] end]
+    if {[concat $ins $sup $outs] ne $ps} { error "$cell: declared ports {$ps} are not inputs, {$sup}, outputs" }
+    set tail [expr {[llength $outs] ? "," : ""}]
+    set H [list "module $cell ("]
+    if {[llength $ins]} { lappend H "    [join $ins {, }]$tail" }
+    lappend H "`ifdef USE_POWER_PINS"
+    lappend H "    [expr {[llength $ins] && ![llength $outs] ? {, } : {}}][join $sup {, }]$tail"
+    lappend H "`endif"
+    if {[llength $outs]} { lappend H "    [join $outs {, }]" }
+    lappend H ");"
+    return $H
 }
 proc lamx::vlog::num {v} { format %.4f $v }
 # the printed specify delay of table t (cell_rise, cell_fall) of timing group tg at the model's table point
@@ -51,15 +62,9 @@ proc lamx::vlog::write {libf out tbf} {
     foreach c $cells {
         set func [lamx::env::read_func $c]
         set ins [dict get $func inputs]; set outs [dict get $func outputs]
-        set sup [supplies $c]
+        set sup $lamx::reg::supplies
         lappend V "`celldefine"
-        set ports [concat $outs $ins]
-        lappend V "module $c ("
-        if {[llength $ports]} { lappend V "    [join $ports {, }]" }
-        lappend V "`ifdef USE_POWER_PINS"
-        lappend V "    [expr {[llength $ports] ? {, } : {}}][join $sup {, }]"
-        lappend V "`endif"
-        lappend V ");"
+        lappend V {*}[header $c]
         foreach o $outs { lappend V "    output $o;" }
         foreach i $ins { lappend V "    input  $i;" }
         lappend V "`ifdef USE_POWER_PINS"

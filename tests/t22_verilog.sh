@@ -8,11 +8,29 @@
 # output's six-delay path (01 10 0z z1 1z z0) gets the same cases per delay plus enable/disable swapped, and the
 # model is checked against Liberty copies with the enable and disable groups traded or an enable table x2 (fail)
 # and with the three_state expression inverted (passes: no delay changes).
+# Port order: every module's ports in the declared order (char/verilog_ports.tcl, run by verilog_check.sh); copies
+# of lamx.v with two ports of one module header exchanged (every cell, tests/lib.sh port_pairs) fail it, a copy
+# written the same way with nothing exchanged passes.
 . "$(dirname "$0")/lib.sh"
 T=$root/build/tests/t22_verilog; rm -rf "$T"; mkdir -p "$T"
 make -s verilog || die "make verilog failed"
 VCHECK_DIR=$T/vcheck bash char/verilog_check.sh || die "verilog check"
 diff <(grep -v '^\s*//' lib/lamx.v) <(grep -v '^\s*//' build/lib/lamx.v) || die "lib/lamx.v differs from build/lib/lamx.v (run make lib)"
+tclsh char/verilog_ports.tcl lib/lamx.v > "$T/ports_lib.txt" || { cat "$T/ports_lib.txt"; die "lib/lamx.v module ports"; }
+n=0; mkdir -p "$T/ports"
+for c in $(tclsh scripts/registry.tcl cells); do
+  swap_ports verilog build/lib/lamx.v $c VGND VGND "$T/ports/$c.same.v" && cmp -s build/lib/lamx.v "$T/ports/$c.same.v" || die "$c: control copy"
+  tclsh char/verilog_ports.tcl "$T/ports/$c.same.v" > "$T/ports/$c.same.txt" || die "$c: control copy of lamx.v refused"
+  while read -r p q; do
+    f=$T/ports/$c.$p-$q.v
+    swap_ports verilog build/lib/lamx.v $c $p $q "$f" && ! cmp -s build/lib/lamx.v "$f" || die "$c: could not exchange $p and $q"
+    if tclsh char/verilog_ports.tcl "$f" > "$f.txt"; then die "damage not caught: $c ports $p and $q exchanged in lamx.v"; fi
+    # only this module fails, and by its order
+    [ "$(grep -c '^FAIL lamx' "$f.txt")" -ge 1 ] && ! grep '^FAIL lamx' "$f.txt" | grep -qv "^FAIL $c " || { cat "$f.txt"; die "$c ($p, $q): wrong modules failed"; }
+    n=$((n+1))
+  done < <(port_pairs $c)
+done
+result "verilog: every module's ports in the declared order (lib and build); $n copies with two ports exchanged fail, every control passes"
 for v in lib/lamx.v build/lib/lamx.v; do tclsh signoff/specify_check.tcl "$v" > "$T/$(echo $v | tr / _).out" || { cat "$T/$(echo $v | tr / _).out"; die "specify delays of $v"; }
   tail -1 "$T/$(echo $v | tr / _).out"; done
 name=$(sed -n 's/^\/\/.* from \(lamx__[^ ]*\.lib\).*/\1/p' build/lib/lamx.v | head -1)

@@ -10,7 +10,8 @@ Corners: the rows of `corners.txt` (tt_025C_1v80: tt, 25 C, 1.80 V; ss_100C_1v60
 | (Make) | `make -j liberty`: one target per logic cell and corner, `build/<cell>/char_<corner>/result.tcl` (`char.sh`), then one Liberty per corner (`liberty_write.tcl`) and `lamx.v` (`verilog_write.tcl`, from the first corner of `corners.txt`) |
 | `char.sh CELL CORNER NETLIST OUTDIR` | NLDM characterisation → `OUTDIR/result.tcl` (`lamx_char.tcl`) |
 | `sta_read.sh [LIB..]` | OpenSTA reads each Liberty; any `Warning`/`Error` line fails |
-| `verilog_check.sh [V]` | iverilog compile of lamx.v (with/without `USE_POWER_PINS`, `-gspecify -Wall`, any output fails) + exhaustive testbench whose expected values are the `.func` Liberty expressions evaluated in Tcl |
+| `verilog_check.sh [V]` | iverilog compile of lamx.v (with/without `USE_POWER_PINS`, `-gspecify -Wall`, any output fails) + exhaustive testbench whose expected values are the `.func` Liberty expressions evaluated in Tcl + every module's ports in the declared order (`verilog_ports.tcl`) |
+| `verilog_ports.tcl V` | independent of verilog_write: each registry cell has one module whose port list is the declared order (`scripts/registry.tcl ports`) with `USE_POWER_PINS`, and that order less the supplies without it |
 | `simcheck.sh CELL CORNER NETLIST [OUTDIR]` | transient function + full-swing check, `build/<cell>/sim_<corner>/delays.txt` |
 | `arccheck.sh CORNER [LIB]` | one arc per cell re-simulated by an independent deck of the bench the Liberty's `@bench` lines declare (driver cell + pin capacitor, holder cell) vs its delay and transition tables (5 % or 2 ps) |
 | `libcompare.sh [A B]` | committed `lib/*.lib` vs regenerated `build/lib/*.lib` (every corner found there): time within 1 % or 0.5 ps, other numbers 1 %, structure and text identical; limit cases in t21 |
@@ -89,7 +90,9 @@ pins in `.func` (tap, fill) are physical-only: area, pg_pins, `dont_touch`, `don
 ## Verilog (verilog_write.tcl)
 
 One module per cell, `celldefine`, `assign` of the `.func` function, power pins only under
-`ifdef USE_POWER_PINS` (else supply1/supply0). `specify` delays (ns) = tt Liberty `cell_rise`/`cell_fall` at
+`ifdef USE_POWER_PINS` (else supply1/supply0). Ports in the declared order (docs/CONVENTIONS.md: inputs sorted,
+VGND VNB VPB VPWR, outputs sorted -- the subcircuit's), the supplies between `ifdef and `endif, so an instance by
+position gets the pins the schematic has. `specify` delays (ns) = tt Liberty `cell_rise`/`cell_fall` at
 slew index_1[1] = 0.1 ns and load index_2[1] = 0.003 pF; conditional paths use the `sdf_cond`.  A three-state
 output: `assign Z = (three_state) ? 1'bz : function;` and one six-delay path per enabling pin,
 `(TE => Z) = (t01, t10, t0z, tz1, t1z, tz0)` with z1/z0 = the enable group's cell_rise/cell_fall, 0z/1z = the
