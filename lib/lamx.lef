@@ -18,22 +18,27 @@ MACRO lamx__einv_1
   SIZE 2.400 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.247500 ;
     PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 2.590 3.520 ;
+      LAYER li1 ;
+        RECT 0.635 1.580 1.105 1.750 ;
     END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
+  END A
+  PIN TE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.223500 ;
     PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 2.400 1.290 ;
+      LAYER li1 ;
+        RECT 1.995 1.380 2.165 1.460 ;
+        RECT 0.235 1.210 2.165 1.380 ;
+        RECT 0.235 0.975 0.565 1.210 ;
+        RECT 1.995 1.130 2.165 1.210 ;
     END
-  END VNB
+  END TE
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
@@ -47,6 +52,22 @@ MACRO lamx__einv_1
         RECT 0.000 -0.240 2.400 0.240 ;
     END
   END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 2.400 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 2.590 3.520 ;
+    END
+  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
@@ -60,27 +81,6 @@ MACRO lamx__einv_1
         RECT 0.000 3.090 2.400 3.570 ;
     END
   END VPWR
-  PIN TE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.223500 ;
-    PORT
-      LAYER li1 ;
-        RECT 1.995 1.380 2.165 1.460 ;
-        RECT 0.235 1.210 2.165 1.380 ;
-        RECT 0.235 0.975 0.565 1.210 ;
-        RECT 1.995 1.130 2.165 1.210 ;
-    END
-  END TE
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.247500 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.635 1.580 1.105 1.750 ;
-    END
-  END A
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -129,22 +129,6 @@ MACRO lamx__fill_1
   SIZE 0.480 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 0.670 3.520 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 0.480 1.290 ;
-    END
-  END VNB
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
@@ -155,6 +139,22 @@ MACRO lamx__fill_1
         RECT 0.000 -0.240 0.480 0.240 ;
     END
   END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 0.480 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 0.670 3.520 ;
+    END
+  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
@@ -174,44 +174,6 @@ MACRO lamx__inv_1
   SIZE 1.440 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 1.630 3.520 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 1.440 1.290 ;
-    END
-  END VNB
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.415 0.085 0.585 1.030 ;
-        RECT 0.000 -0.085 1.440 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.440 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.245 1.440 3.415 ;
-        RECT 0.415 1.980 0.585 3.245 ;
-      LAYER met1 ;
-        RECT 0.000 3.090 1.440 3.570 ;
-    END
-  END VPWR
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -223,6 +185,44 @@ MACRO lamx__inv_1
         RECT 0.155 1.210 0.325 1.315 ;
     END
   END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER li1 ;
+        RECT 0.415 0.085 0.585 1.030 ;
+        RECT 0.000 -0.085 1.440 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 1.440 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 1.630 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 1.440 3.415 ;
+        RECT 0.415 1.980 0.585 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 1.440 3.570 ;
+    END
+  END VPWR
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -243,22 +243,41 @@ MACRO lamx__mux2_1
   SIZE 3.360 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
     PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 3.550 3.520 ;
+      LAYER li1 ;
+        RECT 0.635 1.210 1.025 1.380 ;
+        RECT 0.855 0.975 1.025 1.210 ;
     END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
     PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 3.360 1.290 ;
+      LAYER li1 ;
+        RECT 2.295 1.380 2.465 1.535 ;
+        RECT 2.295 1.210 2.725 1.380 ;
+        RECT 2.295 1.205 2.465 1.210 ;
     END
-  END VNB
+  END A1
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.378000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.435 1.800 0.605 1.965 ;
+        RECT 1.335 1.800 1.505 1.965 ;
+        RECT 0.435 1.580 1.505 1.800 ;
+        RECT 1.335 1.515 1.505 1.580 ;
+        RECT 1.335 1.345 1.985 1.515 ;
+        RECT 1.815 0.975 1.985 1.345 ;
+    END
+  END S
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
@@ -274,6 +293,22 @@ MACRO lamx__mux2_1
         RECT 0.000 -0.240 3.360 0.240 ;
     END
   END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 3.360 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 3.550 3.520 ;
+    END
+  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
@@ -289,41 +324,6 @@ MACRO lamx__mux2_1
         RECT 0.000 3.090 3.360 3.570 ;
     END
   END VPWR
-  PIN A0
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.189000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.635 1.210 1.025 1.380 ;
-        RECT 0.855 0.975 1.025 1.210 ;
-    END
-  END A0
-  PIN S
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.378000 ;
-    PORT
-      LAYER li1 ;
-        RECT 0.435 1.800 0.605 1.965 ;
-        RECT 1.335 1.800 1.505 1.965 ;
-        RECT 0.435 1.580 1.505 1.800 ;
-        RECT 1.335 1.515 1.505 1.580 ;
-        RECT 1.335 1.345 1.985 1.515 ;
-        RECT 1.815 0.975 1.985 1.345 ;
-    END
-  END S
-  PIN A1
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.189000 ;
-    PORT
-      LAYER li1 ;
-        RECT 2.295 1.380 2.465 1.535 ;
-        RECT 2.295 1.210 2.725 1.380 ;
-        RECT 2.295 1.205 2.465 1.210 ;
-    END
-  END A1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -417,22 +417,6 @@ MACRO lamx__tap_1
   SIZE 0.480 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 0.670 3.520 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 0.480 1.290 ;
-    END
-  END VNB
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
@@ -444,6 +428,22 @@ MACRO lamx__tap_1
         RECT 0.000 -0.240 0.480 0.240 ;
     END
   END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 0.480 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 0.670 3.520 ;
+    END
+  END VPB
   PIN VPWR
     DIRECTION INOUT ;
     USE POWER ;
@@ -464,44 +464,6 @@ MACRO lamx__xorxnor2_1
   SIZE 2.880 BY 3.330 ;
   SYMMETRY X Y ;
   SITE lamxsite ;
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.650 3.070 3.520 ;
-    END
-  END VPB
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 -0.190 2.880 1.290 ;
-    END
-  END VNB
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER li1 ;
-        RECT 0.215 0.085 0.385 0.800 ;
-        RECT 0.000 -0.085 2.880 0.085 ;
-      LAYER met1 ;
-        RECT 0.000 -0.240 2.880 0.240 ;
-    END
-  END VGND
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER li1 ;
-        RECT 0.000 3.245 2.880 3.415 ;
-        RECT 0.215 1.980 0.385 3.245 ;
-      LAYER met1 ;
-        RECT 0.000 3.090 2.880 3.570 ;
-    END
-  END VPWR
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
@@ -534,16 +496,44 @@ MACRO lamx__xorxnor2_1
         RECT 2.515 0.340 2.785 0.800 ;
     END
   END B
-  PIN XOR
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.407400 ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
     PORT
       LAYER li1 ;
-        RECT 2.075 2.140 2.245 3.020 ;
-        RECT 1.095 0.340 1.365 0.800 ;
+        RECT 0.215 0.085 0.385 0.800 ;
+        RECT 0.000 -0.085 2.880 0.085 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.880 0.240 ;
     END
-  END XOR
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 -0.190 2.880 1.290 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.650 3.070 3.520 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER li1 ;
+        RECT 0.000 3.245 2.880 3.415 ;
+        RECT 0.215 1.980 0.385 3.245 ;
+      LAYER met1 ;
+        RECT 0.000 3.090 2.880 3.570 ;
+    END
+  END VPWR
   PIN XNOR
     DIRECTION OUTPUT ;
     USE SIGNAL ;
@@ -556,6 +546,16 @@ MACRO lamx__xorxnor2_1
         RECT 2.075 0.340 2.245 0.800 ;
     END
   END XNOR
+  PIN XOR
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.407400 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.075 2.140 2.245 3.020 ;
+        RECT 1.095 0.340 1.365 0.800 ;
+    END
+  END XOR
   OBS
       LAYER mcon ;
         RECT 0.315 1.210 0.485 1.380 ;
@@ -586,6 +586,13 @@ MACRO lamx__xorxnor2_1
         RECT 0.255 1.225 2.075 1.365 ;
         RECT 0.255 1.180 0.545 1.225 ;
         RECT 1.845 1.075 2.075 1.225 ;
+        RECT 1.055 2.105 1.345 2.150 ;
+        RECT 1.055 1.965 2.810 2.105 ;
+        RECT 1.055 1.920 1.345 1.965 ;
+        RECT 2.045 0.625 2.275 0.700 ;
+        RECT 2.670 0.625 2.810 1.965 ;
+        RECT 2.045 0.485 2.810 0.625 ;
+        RECT 2.045 0.410 2.275 0.485 ;
         RECT 0.070 2.475 0.390 2.535 ;
         RECT 2.015 2.475 2.305 2.520 ;
         RECT 0.070 2.335 2.305 2.475 ;
@@ -600,14 +607,6 @@ MACRO lamx__xorxnor2_1
         RECT 0.100 2.245 0.360 2.565 ;
         RECT 0.160 0.715 0.300 2.245 ;
         RECT 0.100 0.395 0.360 0.715 ;
-      LAYER met1 ;
-        RECT 1.055 2.105 1.345 2.150 ;
-        RECT 1.055 1.965 2.810 2.105 ;
-        RECT 1.055 1.920 1.345 1.965 ;
-        RECT 2.045 0.625 2.275 0.700 ;
-        RECT 2.670 0.625 2.810 1.965 ;
-        RECT 2.045 0.485 2.810 0.625 ;
-        RECT 2.045 0.410 2.275 0.485 ;
       LAYER li1 ;
         RECT 0.655 1.145 0.825 3.020 ;
         RECT 0.655 0.975 1.645 1.145 ;
