@@ -37,7 +37,7 @@ kit:
 
 # ---- per cell: layout, extraction, characterisation, simulation check, comparison -----------------------------
 define CELL_RULES
-build/$(1)/layout/$(1).gds: cells/$(1)/$(1).tcl $(COMMON) | kit
+build/$(1)/layout/$(1).gds: cells/$(1)/$(1).tcl cells/$(1)/$(1).func scripts/registry.tcl $(COMMON) | kit
 	bash scripts/cell.sh $(1)
 build/$(1)/ext/$(1).spice: build/$(1)/layout/$(1).gds signoff/extract.sh signoff/extract.tcl
 	bash signoff/extract.sh $(1) rc
@@ -93,7 +93,7 @@ build/lib/lamx.lef: $(LAYOUTS) views/lef.sh views/lef_cell.tcl views/lef_merge.t
 	bash views/lef.sh $@ $(CELLS)
 
 # the library netlist view: the hand schematics in one file
-build/lib/lamx.spice: $(foreach c,$(CELLS),cells/$(c)/$(c).spice) views/spice_lib.tcl | kit
+build/lib/lamx.spice: $(foreach c,$(CELLS),cells/$(c)/$(c).spice cells/$(c)/$(c).func) views/spice_lib.tcl scripts/registry.tcl | kit
 	mkdir -p build/lib
 	tclsh views/spice_lib.tcl $@ $(CELLS)
 
@@ -109,7 +109,7 @@ LIBS := $(foreach k,$(CORNERS),build/lib/lamx__$(k).lib)
 liberty: $(LIBS)
 
 # Verilog: specify delays from the first corner of char/corners.txt
-build/lib/lamx.v: build/lib/lamx__$(firstword $(CORNERS)).lib char/verilog_write.tcl char/lamx_report.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).func)
+build/lib/lamx.v: build/lib/lamx__$(firstword $(CORNERS)).lib char/verilog_write.tcl char/lamx_report.tcl scripts/registry.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).func)
 	bash scripts/tcl.sh char/verilog_write.tcl $< $@
 
 verilog: build/lib/lamx.v
