@@ -7,7 +7,8 @@ sources give the netlists, LEF, Liberty (from our own ngspice runs), Verilog and
 
 ## Two commands (fresh machine with the chip image: magic, netgen, klayout, ngspice, OpenROAD-flow-scripts, $PDK_ROOT)
 
-    make lib      # build cells and views; refresh lib/ (LEF, Liberty, Verilog, SPICE), docs/ (datasheets, template, refs)
+    make lib      # build cells and views; refresh lib/ (LEF, Liberty, Verilog, SPICE), docs/ (datasheets, template, refs,
+                  # the docs' generated figures), char/seeds/ (where each characterisation's pin-slew iteration starts)
     make check    # every test, bottom-up (what .ci/run runs)
 
 Both run in parallel (nproc jobs, fewer when memory is short; `make -jN` to choose) and print each long step as it
@@ -15,8 +16,8 @@ starts. Other targets: `make cell CELL=lamx__inv_1` (one cell: layout, DRC betwe
 `make sims`, `make compares`, `make block` (the routed proof block, flow/blocks/parbus4: every logic cell; its constraints,
 written in flow/blocks/parbus4/constraints.md, are applied by flow/block.sdc, and its sign-off STA times every corner
 of char/corners.txt with the wire RC the spec pairs with it; `make block-signoff` adds DRC, LVS and the read-back of
-that STA against the spec), `make refs` (reference papers into
-docs/refs), `make clean`. Without the process kit every step and every test that needs it stops with a message
+that STA against the spec), `make figures` (the generated figures of README.md and docs/ from the committed lib/,
+datasheets and UNMET.md: docs/figures.tcl), `make refs` (reference papers into docs/refs), `make clean`. Without the process kit every step and every test that needs it stops with a message
 containing `nokit` (tests that need no kit set `LAMX_TEST_NO_KIT=1` before sourcing `tests/lib.sh`).
 
 ## A cell is one folder
