@@ -95,7 +95,7 @@ char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Our
 | total energy per input transition @0.003pF (fJ) | 32.52 | 14.95 | 2.18 |
 | total energy per input transition @0.012pF (fJ) | 47.27 | 29.87 | 1.58 |
 | input cap A0 rise/fall max (fF) | 2.475 | 0.9369 | 2.64 |
-| input cap A1 rise/fall max (fF) | 2.396 | 0.9363 | 2.56 |
+| input cap A1 rise/fall max (fF) | 2.396 | 0.9364 | 2.56 |
 | input cap S rise/fall max (fF) | 5.23 | 2.191 | 2.39 |
 | input charge/VDD A0 rise/fall max (fF) | 2.559 | 1.09 | 2.35 |
 | input charge/VDD A1 rise/fall max (fF) | 2.582 | 1.09 | 2.37 |
