@@ -408,6 +408,9 @@ def _lib(P, lines):
             row = f"{mi.group('p')}→{mi.group('o')} when {mi.group('w')}"
             er = _figs_in(sec, row, "E rise", ln, mi.group("er"), off + mi.start("er"), " / ")
             ef = _figs_in(sec, row, "E fall", ln, mi.group("ef"), off + mi.start("ef"), " / ")
+            for figs, kind in ((er, "E rise"), (ef, "E fall")):
+                for f, ld in zip(figs, P.lib_loads):
+                    f.col = f"{P.ts['corner']} {kind} @{ld.text} fF"
             P.ts["items"].append({"pin": mi.group("p"), "out": mi.group("o"), "when": mi.group("w"), "er": er, "ef": ef})
             off += len(item) + 2
     ln = rest[-1]

@@ -32,8 +32,9 @@ CAL_TMAX = 20e-12                 # largest step of libcheck's calibration runs 
 
 class Plan:
     """What is simulated (README, "Plan"). full: every datasheet point of every cell and kit peer. Sampled (the
-    default, for the CPU budget): per cell and corner every three-state group and the combinational group with
-    the largest delay at the largest datasheet load (the Liberty's value picks it), both loads; per corner the
+    default, for the CPU budget): per corner every three-state group and the one combinational group (of all the
+    cells with a page) with the largest delay at the largest datasheet load (the Liberty's value picks it), both
+    loads; per corner the
     pin-capacitance copies of the one input (of all cells with a page) with the largest Liberty capacitance; every
     kit peer's DC copies (leakage), and all bench points of the peer groups that need at most PEER_MAX points."""
     PEER_MAX = 8
@@ -156,28 +157,39 @@ def peer_pincap_loads(pc, corner, cell):
     return {"min_load": {o: lo for o in pc.outs}, "max_capacitance": {o: hi for o in pc.outs}}
 
 
-def chosen_arcs(cell, plan):
-    """Timing groups of our cell whose datasheet points are simulated: every one (full plan); else every
-    three-state group and the combinational group with the largest delay at the largest datasheet load (the
-    Liberty's own value picks it)."""
-    groups = [a for a in cell.arcs if a.kind == "timing" and not a.problems]
-    if plan.full:
-        return groups
-    comb = [a for a in groups if a.ttype == "combinational"]
-    out = [a for a in groups if a.ttype != "combinational"]
-    if comb:
-        def worst(a):
-            v = 0.0
-            for tn in ("cell_rise", "cell_fall"):
-                t = cell.tables.get((a.label, tn))
-                if t is not None:
-                    try:
-                        v = max(v, t.vals[_idx(t.slews, SLEW)][_idx(t.loads, max(LOADS))])
-                    except KeyError:
-                        pass
-            return v
-        out.append(max(comb, key=worst))
+def chosen_arcs(cells, plan):
+    """{cell: [timing groups]} whose datasheet points are simulated: every group (full plan); else every
+    three-state group and the one combinational group of all the cells with the largest delay at the largest
+    datasheet load (the Liberty's own value picks it)."""
+    out = {}
+    best = None
+    for name, cell in sorted(cells.items()):
+        groups = [a for a in cell.arcs if a.kind == "timing" and not a.problems]
+        if plan.full:
+            out[name] = groups
+            continue
+        out[name] = [a for a in groups if a.ttype != "combinational"]
+        comb = [(_worst(cell, a), name, a) for a in groups if a.ttype == "combinational"]
+        if not comb:
+            continue
+        w = max(comb, key=lambda x: x[0])
+        if best is None or w[0] > best[0]:
+            best = w
+    if best is not None:
+        out[best[1]].append(best[2])
     return out
+
+
+def _worst(cell, a):
+    v = 0.0
+    for tn in ("cell_rise", "cell_fall"):
+        t = cell.tables.get((a.label, tn))
+        if t is not None:
+            try:
+                v = max(v, t.vals[_idx(t.slews, SLEW)][_idx(t.loads, max(LOADS))])
+            except KeyError:
+                pass
+    return v
 
 
 def _idx(xs, x):
@@ -204,12 +216,14 @@ def plan_ours(corner, plan, dmaps, page_cells):
     """Bench points of our cells (those with a page) at this corner: {ident: Point}."""
     b = corner.bench
     pts = {}
-    pins = chosen_pins({n: c for n, c in corner.cells.items() if n in page_cells}, plan)
+    mine = {n: c for n, c in corner.cells.items() if n in page_cells}
+    pins = chosen_pins(mine, plan)
+    arcs = chosen_arcs(mine, plan)
     for name, cell in corner.cells.items():
         S.DRIVEN[name] = dmaps[name]
         if name not in page_cells:
             continue
-        for a in chosen_arcs(cell, plan):
+        for a in arcs.get(name, []):
             sts = [st for st, _, _ in libcheck.ts_events(cell, a)[0]] if libcheck.is_ts(a) else a.side_states(cell.ins)
             for st in sts:
                 for ld in LOADS:
@@ -312,7 +326,9 @@ def _setup(spec):
     logic = sorted(n for n, c in reg["cells"].items() if c["kind"] == "logic")
     C = Corner(spec["root"], spec["libdir"], spec["k"], reg, logic, spec["folder"], peers=spec.get("peers", False))
     C.register()
-    return C, C.context(1, spec["step_scale"], log), log, reg
+    # bench results in a folder of their own per calibration setting (libcheck's cache key does not hold it)
+    folder = spec["folder"] if spec["part"] == "walk" else os.path.join(spec["folder"], f"bench_cal{CAL_TMAX * 1e12:g}ps")
+    return C, C.context(1, spec["step_scale"], log, folder), log, reg
 
 
 def task(spec):
@@ -347,7 +363,7 @@ def task(spec):
         log(f" {len(timing)} timing points, {len(fixed)} fixed copies, {sum(len(h) for _, h in holds)} held "
             f"static copies")
         out["res"], out["hold"] = S.solve(ctx, timing, holds)
-        fctx = C.context(1, spec["step_scale"], log, os.path.join(spec["folder"], "fixed"))
+        fctx = C.context(1, spec["step_scale"], log, os.path.join(spec["folder"], f"fixed_{FIXED_ACTIVE * 1e12:g}ps"))
         out["res"].update(solve_fixed(fctx, fixed, log))
         ctx.runs += fctx.runs
         ctx.copies += fctx.copies
