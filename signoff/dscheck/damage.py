@@ -24,7 +24,6 @@ import dscheck                    # noqa: E402
 import ds_check                   # noqa: E402
 import ds_page                    # noqa: E402
 import ds_sim                     # noqa: E402
-import ds_swing as SW             # noqa: E402
 
 
 def edit(text, figs_new):
@@ -71,8 +70,9 @@ def cases_logic(T, P):
         fe = r0["vals"][(k0, "E rise")][0]
         out.append(Case(f"Liberty energy {nm} ({r0['label']} {k0} E rise @3 fF)", "fail",
                         [(fe, fmt_like(fe, fe.value * fac))]))
-        d0 = next(f for (o, x), f in P.dly_rows[0]["vals"].items() if x == k0 and f.value is not None)
-        out.append(Case(f"per-change delay {nm} ({d0.row} {d0.col})", "fail", [(d0, fmt_like(d0, d0.value * fac))]))
+        d0 = next((f for r in P.dly_rows for (o, x), f in r["vals"].items() if x == k0 and f.value is not None), None)
+        if d0 is not None:
+            out.append(Case(f"per-change delay {nm} ({d0.row} {d0.col})", "fail", [(d0, fmt_like(d0, d0.value * fac))]))
         lk = P.caps[0]["leak"]
         out.append(Case(f"leakage {nm} ({k0})", "fail", [(lk, f"{lk.value * fac:.3g}")]))
     out.append(Case("swing max low below 0", "fail", [(sw0["max low"], "-0.1000")]))
@@ -99,7 +99,7 @@ def cases_logic(T, P):
         fa, fb = r0["vals"][(k0, "rise")], r0["vals"][(k1, "rise")]
         out.append(Case(f"Liberty corners' columns exchanged ({r0['label']} rise)", "fail",
                         [(x, y.text) for x, y in zip(fa, fb)] + [(y, x.text) for x, y in zip(fa, fb)]))
-        dr = P.dly_rows[0]
+        dr = P.dly_rows[0] if P.dly_rows else {"vals": {}, "label": ""}
         o = P.outs[0]
         x, y = dr["vals"].get((o, k0)), dr["vals"].get((o, k1))
         if x is not None and y is not None and x.value is not None:
@@ -112,11 +112,26 @@ def cases_logic(T, P):
             out.append(Case(f"per-change edge exchanged ({dr['label']} {fe.col})", "fail",
                             [(fe, "fall" if fe.text == "rise" else "rise")]))
             break
-    # input C rise/fall exchanged
+    # input C rise/fall exchanged; the corners' input C exchanged; min for max in the comparison's input cap
     for p, fr, ff in P.caps[0]["pins"]:
         if fr.text != ff.text:
             out.append(Case(f"input C rise/fall exchanged ({k0} {p})", "fail", [(fr, ff.text), (ff, fr.text)]))
             break
+    if len(P.caps) > 1:
+        (p, a, _), (_, b, _) = P.caps[0]["pins"][0], P.caps[-1]["pins"][0]
+        if a.text != b.text:
+            out.append(Case(f"input C corners exchanged ({p} rise)", "fail", [(a, b.text), (b, a.text)]))
+    for G in P.compare:
+        row = next(((fig, v) for fig, v in G["rows"] if fig.startswith("input cap ")), None)
+        if row is None:
+            continue
+        p = row[0].split()[2]
+        caps = next(((fr, ff) for q, fr, ff in P.caps[0]["pins"] if q == p), None)
+        if caps and caps[0].value is not None and caps[1].value is not None and caps[0].value != caps[1].value:
+            f = row[1][G["cols"][0]]["ours"]
+            out.append(Case(f"comparison input cap {p}: min(rise, fall) for max", "fail",
+                            [(f, f"{min(caps[0].value, caps[1].value):.4g}")]))
+        break
     # truth table value flipped
     o, figs = P.truth[0]
     f = next(f for f in figs if f.text in ("0", "1"))

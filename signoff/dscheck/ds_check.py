@@ -16,7 +16,6 @@ import os
 
 import libcheck
 import lc_liberty as L
-import lc_model as M
 import ds_eval as E
 import ds_sim
 import ds_swing as SW
@@ -153,7 +152,7 @@ class Checker:
 
     def function(self):
         T, P, reg = self.T, self.P, self.reg
-        sec = ds_page_S_FUNC = "Function and pins"
+        sec = "Function and pins"
         self.exact(f"{sec} | pins | inputs", P.ins, reg["inputs"], "registry inputs")
         self.exact(f"{sec} | pins | outputs", P.outs, reg["outputs"], "registry outputs")
         self.exact(f"{sec} | functions | outputs", [o for o, _, _ in P.functions], reg["outputs"], "registry outputs")

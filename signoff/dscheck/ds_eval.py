@@ -57,9 +57,6 @@ class CornerEval:
     def _r(self, pt):
         return self.res.get(pt.ident())
 
-    def _cell(self, name):
-        return self.cev[name].cell
-
     def delay(self, name, arc, tname, load):
         """cell_rise / cell_fall of a timing group at (SLEW, load), as libcheck measures it: combinational: the
         largest delay over the group's side states of the edges that make the output rise / fall; three-state

@@ -6,7 +6,6 @@ gmin 1e-18 S), the tie resistances (KLayout R extraction) and the LVS row; their
 import os
 import re
 import struct
-import subprocess
 
 import ds_kit as K
 
