@@ -139,14 +139,16 @@ proc lamx::cmp::summary {r} {
         dict set s "delay average of all arcs @${L}pF (ps)" [expr {1000*$sum/$n}]
     }
     # total energy per input transition (fJ): drawn from VDD and the input drivers over one rise and one fall
-    # of the input, halved, averaged over the events (input, side state); nothing subtracted
+    # of the input, halved, averaged over the events (input, side state); nothing subtracted.  An event that
+    # switches several outputs has a copy per output, that output at the load and the others at side_load: the
+    # event's energy is the mean over those copies
     for {set j 0} {$j < $nj} {incr j} {
         set ev {}
         foreach a [dict get $r arcs] {
-            dict set ev "[dict get $a pin]|[dict get $a when]" [expr {[at [dict get $a tables rise_energy_total] 0 $j] + [at [dict get $a tables fall_energy_total] 0 $j]}]
+            dict lappend ev "[dict get $a pin]|[dict get $a when]" [expr {[at [dict get $a tables rise_energy_total] 0 $j] + [at [dict get $a tables fall_energy_total] 0 $j]}]
         }
         set sum 0.0
-        dict for {key v} $ev { set sum [expr {$sum + $v}] }
+        dict for {key vs} $ev { set sum [expr {$sum + [tcl::mathop::+ {*}$vs] / [llength $vs]}] }
         dict set s "total energy per input transition @[lindex [dict get $r loads] $j]pF (fJ)" [expr {1000*$sum/(2*[dict size $ev])}]
     }
     dict for {p c} [dict get $r pincap] { dict set s "input cap $p rise/fall max (fF)" [expr {1000*max([lindex $c 0],[lindex $c 1])}] }

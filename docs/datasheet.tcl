@@ -408,7 +408,11 @@ proc lamx::ds::page {cell} {
         lappend P ""
         if {[dict get $G0 sim]} {
             lappend P "char/compare_hd.sh, report only; same bench as the Liberty, pin slew [format %g [expr {$slew*$tps}]] ps.\
-                Ours: [netkind [dict get $c0 ournet]] netlist; $lib: the kit's schematic netlists (no layout parasitics)."
+                Ours: [netkind [dict get $c0 ournet]] netlist; $lib: the kit's schematic netlists (no layout parasitics).\
+                Total energy per input transition: everything drawn from VDD and into the inputs over one rise and one fall\
+                of the input, halved, averaged over its events (input, side state); where an event switches several outputs,\
+                the mean over its copies, each with one output at the load and the others at\
+                [format %g [expr {$lamx::env::side_load*$cff}]] fF."
         } else {
             lappend P "char/compare_hd.sh, report only; $lib figures read from the kit's Liberty of the same corner (no $lib netlist on\
                 this machine), delays interpolated at pin slew [format %g [expr {$slew*$tps}]] ps (its own slew thresholds); ours from our bench."

@@ -555,6 +555,7 @@ class Checker:
             self.exact(f"{head} | kind", G["sim"], lib == "hd", "hd simulated, hs from its Liberty")
             if G["sim"]:
                 self.exact(f"{head} | ours netlist", G["ours_net"], "Magic-extracted R+C", "extracted netlists")
+                self.numeq(G["other"], ce.C.bench.other_load / 1e-15, "@bench other_load_pf", " fF")
             hs_lib = T.hs_lib(k0)
             if lib == "hs" and not os.path.isfile(hs_lib):
                 self.exact(f"{head} | figures", G["nofig"] is not None, True, f"no hs Liberty {hs_lib}: no figures")
@@ -625,10 +626,11 @@ class Checker:
         return out
 
     def etot_from_lib(self, ce, cell, ld):
-        """Total energy per input transition rebuilt from our Liberty: per combinational event (pin, when) the
-        internal energy of its last output's arc times the outputs that switch, plus VDD^2 x (loads of the rising
-        outputs + the pin's rise_capacitance when it rises), (rise + fall) / 2, averaged over the events (the
-        @bench energy definition run backwards; compare_hd.tcl's figure)."""
+        """Total energy per input transition rebuilt from our Liberty: per combinational event (pin, when) and each
+        of its arcs (one per switching output, that output at the load): the arc's internal energy times the
+        outputs that switch, plus VDD^2 x (loads of the rising outputs + the pin's rise_capacitance when it
+        rises), (rise + fall) / 2; the mean over the event's arcs, averaged over the events (the @bench energy
+        definition run backwards; compare_hd.tcl's figure)."""
         C = ce.C
         V, cu, eu = C.bench.vdd, C.units.cap, C.units.energy
         comb = [a for a in cell.arcs if a.kind == "timing" and a.ttype == "combinational"]
@@ -637,24 +639,26 @@ class Checker:
             evs.setdefault((a.related, a.when or ""), []).append(a)
         tot = []
         for (p, w), arcs in evs.items():
-            last = arcs[-1]
-            parc = next(x for x in cell.arcs if x.kind == "internal_power" and x.related == p and x.out == last.out
-                        and (x.when or "") == w)
-            st = last.side_states(cell.ins)[0]
-            es = []
-            for e in (1, 0):
-                before, after = dict(st, **{p: 1 - e}), dict(st, **{p: e})
-                rising = [o for o in cell.outs if cell.func[o].eval(after) > cell.func[o].eval(before)
-                          and (o not in cell.tristate or not cell.tristate[o].eval(after))]
-                nsw = sum(1 for o in cell.outs if cell.func[o].eval(after) != cell.func[o].eval(before))
-                orise = last.out in rising
-                t = cell.tables[(parc.label, "rise_power" if orise else "fall_power")]
-                eint = t.vals[ds_sim._idx(t.slews, ds_sim.SLEW)][ds_sim._idx(t.loads, ld)]
-                crise = sum(ld if o == last.out else C.bench.other_load for o in rising)
-                if e:
-                    crise += L.num(cell.pin[p].attr("rise_capacitance")) * cu
-                es.append(eint * nsw + V * V * crise)
-            tot.append(sum(es) / 2)
+            eo = []
+            for arc in arcs:
+                parc = next(x for x in cell.arcs if x.kind == "internal_power" and x.related == p and x.out == arc.out
+                            and (x.when or "") == w)
+                st = arc.side_states(cell.ins)[0]
+                es = []
+                for e in (1, 0):
+                    before, after = dict(st, **{p: 1 - e}), dict(st, **{p: e})
+                    rising = [o for o in cell.outs if cell.func[o].eval(after) > cell.func[o].eval(before)
+                              and (o not in cell.tristate or not cell.tristate[o].eval(after))]
+                    nsw = sum(1 for o in cell.outs if cell.func[o].eval(after) != cell.func[o].eval(before))
+                    orise = arc.out in rising
+                    t = cell.tables[(parc.label, "rise_power" if orise else "fall_power")]
+                    eint = t.vals[ds_sim._idx(t.slews, ds_sim.SLEW)][ds_sim._idx(t.loads, ld)]
+                    crise = sum(ld if o == arc.out else C.bench.other_load for o in rising)
+                    if e:
+                        crise += L.num(cell.pin[p].attr("rise_capacitance")) * cu
+                    es.append(eint * nsw + V * V * crise)
+                eo.append(sum(es) / 2)
+            tot.append(sum(eo) / len(eo))
         return sum(tot) / len(tot)
 
     def peer_figures(self, ce, lib, g, grp, cell):

@@ -205,8 +205,8 @@ class CornerEval:
         """Comparison figures of a cell from simulation (compare_hd.tcl's definitions): per load, the worst and
         the average of the delays of every (event, switching output) arc, both edges; the total energy per input
         transition = over the events (pin, side state) the mean of (E_rise + E_fall) / 2, E = VDD x (charge from
-        VPWR + into every input ending high) - leakage(final state) x window, nothing else subtracted, from the
-        copy of the event's last switching output in output order (compare_hd.tcl keeps that one).
+        VPWR + into every input ending high) - leakage(final state) x window, nothing else subtracted, the mean over
+        the copies of the event's switching outputs (each at the load, the others at the bench's other load).
         arcs_of(pin, st) -> [(out)] switching outputs in output order."""
         self.activate()
         cev = self.cev[name]
@@ -225,16 +225,18 @@ class CornerEval:
                         if "error" in m or not m.get("ok", True) or m["outs"][o].get("dir") is None:
                             return None
                         dl.append(m["outs"][o]["delay"])
-                pt = ds_sim.table_point(cell, p, st, outs[-1], ld, b)
-                r = self._r(pt)
-                es = []
-                for e in "rf":
-                    m = r[e]
-                    final = dict(st)
-                    final[p] = 1 if e == "r" else 0
-                    q = m["q_vdd"] + sum(m["q_in"][x] for x in cell.ins if final[x] == 1)
-                    es.append(b.vdd * q - cev.leak(final) * b.window)
-                et.append(sum(es) / 2)
+                eo = []
+                for o in outs:
+                    r = self._r(ds_sim.table_point(cell, p, st, o, ld, b))
+                    es = []
+                    for e in "rf":
+                        m = r[e]
+                        final = dict(st)
+                        final[p] = 1 if e == "r" else 0
+                        q = m["q_vdd"] + sum(m["q_in"][x] for x in cell.ins if final[x] == 1)
+                        es.append(b.vdd * q - cev.leak(final) * b.window)
+                    eo.append(sum(es) / 2)
+                et.append(sum(eo) / len(eo))
             out[ld] = {"worst": Value(max(dl)), "avg": Value(sum(dl) / len(dl)), "etot": Value(sum(et) / len(et))}
         return out
 

@@ -36,8 +36,8 @@ class Plan:
     cells with a page) with the largest delay at the largest datasheet load (the Liberty's value picks it), both
     loads; per corner the
     pin-capacitance copies of the one input (of all cells with a page) with the largest Liberty capacitance; every
-    kit peer's DC copies (leakage), and all bench points of the peer groups that need at most PEER_MAX points."""
-    PEER_MAX = 8
+    kit peer's DC copies (leakage) and every bench point of every kit peer group (the hd column is the kit's only
+    source: it has no Liberty entry of ours to stand on)."""
 
     def __init__(self, full=False):
         self.full = full
@@ -260,8 +260,7 @@ def plan_peers(corner, plan, dmaps, page_cells):
                         mine[pt.ident()] = pt
             for _, pt in capm_points(pc, p, st, b, lbk):
                 mine[pt.ident()] = pt
-        if plan.full or len(mine) <= plan.PEER_MAX:
-            pts.update(mine)
+        pts.update(mine)
     return pts
 
 

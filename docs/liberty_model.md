@@ -140,7 +140,7 @@ sections, which also give the input charge, leakage and delays):
 | lamx__mux2_1 vs mux2_1, 3 fF | 32.52 | 14.95 | 2.18 |
 | lamx__mux2_1 vs mux2_1, 12 fF | 47.27 | 29.87 | 1.58 |
 | lamx__xorxnor2_1 vs xor2_1 + xnor2_1, 3 fF | 37.79 | 34.21 | 1.1 |
-| lamx__xorxnor2_1 vs xor2_1 + xnor2_1, 12 fF | 52.44 | 49.01 | 1.07 |
+| lamx__xorxnor2_1 vs xor2_1 + xnor2_1, 12 fF | 52.44 | 48.99 | 1.07 |
 <!-- END fig energy -->
 
 A pass-transistor input's driver supplies part of the cell's switching charge:

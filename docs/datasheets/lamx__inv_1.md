@@ -49,7 +49,7 @@ tt_025C_1v80: input C rise/fall (fF) A 2.87/2.58; leakage average 0.256 nW.  ss_
 
 ## Side by side with sky130_fd_sc_hd__inv_1 (hd)
 
-char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics).
+char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics). Total energy per input transition: everything drawn from VDD and into the inputs over one rise and one fall of the input, halved, averaged over its events (input, side state); where an event switches several outputs, the mean over its copies, each with one output at the load and the others at 3 fF.
 
 | figure | tt_025C_1v80 ours | tt_025C_1v80 hd | ours/hd |
 |---|---|---|---|

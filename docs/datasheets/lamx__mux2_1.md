@@ -84,7 +84,7 @@ tt_025C_1v80: input C rise/fall (fF) A0 2.47/2.39, A1 2.40/2.32, S 5.23/4.81; le
 
 ## Side by side with sky130_fd_sc_hd__mux2_1 (hd)
 
-char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics).
+char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics). Total energy per input transition: everything drawn from VDD and into the inputs over one rise and one fall of the input, halved, averaged over its events (input, side state); where an event switches several outputs, the mean over its copies, each with one output at the load and the others at 3 fF.
 
 | figure | tt_025C_1v80 ours | tt_025C_1v80 hd | ours/hd |
 |---|---|---|---|
@@ -105,7 +105,7 @@ char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Our
 
 ## Side by side with sky130_fd_sc_hd__mux2i_1 (hd)
 
-char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics).
+char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics). Total energy per input transition: everything drawn from VDD and into the inputs over one rise and one fall of the input, halved, averaged over its events (input, side state); where an event switches several outputs, the mean over its copies, each with one output at the load and the others at 3 fF.
 
 | figure | tt_025C_1v80 ours | tt_025C_1v80 hd | ours/hd |
 |---|---|---|---|

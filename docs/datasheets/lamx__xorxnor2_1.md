@@ -65,7 +65,7 @@ tt_025C_1v80: input C rise/fall (fF) A 17.15/12.38, B 14.94/11.29; leakage avera
 
 ## Side by side with sky130_fd_sc_hd__xor2_1 + sky130_fd_sc_hd__xnor2_1 (hd)
 
-char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics).
+char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Ours: Magic-extracted R+C netlist; hd: the kit's schematic netlists (no layout parasitics). Total energy per input transition: everything drawn from VDD and into the inputs over one rise and one fall of the input, halved, averaged over its events (input, side state); where an event switches several outputs, the mean over its copies, each with one output at the load and the others at 3 fF.
 
 | figure | tt_025C_1v80 ours | tt_025C_1v80 hd | ours/hd |
 |---|---|---|---|
@@ -74,7 +74,7 @@ char/compare_hd.sh, report only; same bench as the Liberty, pin slew 100 ps. Our
 | delay worst arc @0.012pF (ps) | 309.4 | 292.7 | 1.06 |
 | delay average of all arcs @0.012pF (ps) | 203.9 | 200.6 | 1.02 |
 | total energy per input transition @0.003pF (fJ) | 37.79 | 34.21 | 1.1 |
-| total energy per input transition @0.012pF (fJ) | 52.44 | 49.01 | 1.07 |
+| total energy per input transition @0.012pF (fJ) | 52.44 | 48.99 | 1.07 |
 | input cap A rise/fall max (fF) | 17.15 | 7.929 | 2.16 |
 | input cap B rise/fall max (fF) | 14.94 | 7.977 | 1.87 |
 | input charge/VDD A rise/fall max (fF) | 22.96 | 7.664 | 3.0 |

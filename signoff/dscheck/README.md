@@ -122,9 +122,8 @@ simulations are sampled (`--full` simulates every datasheet point):
 * pin capacitance: per corner the copies of the one input with the largest Liberty capacitance (today XOR-XNOR A:
   a pass-transistor input, both side states, both load kinds) and the references: input C rise / fall at both
   corners, ours input cap and input charge / VDD in the comparison;
-* kit peers (first corner): every hd group whose points number at most 8 in full (today inv_1 and einvp_1: delays,
-  energies, input cap and charge of every pin); the larger groups (xor2 + xnor2, mux2, mux2i) their leakage only
-  (their other hd figures are checked by the ratio and, with `--full`, by simulation).
+* kit peers (first corner): every hd group in full (delays, energies, input cap and charge of every pin, leakage):
+  the hd column has no Liberty entry of ours behind it, so every one of its figures is simulated.
 
 The figures without a simulation are listed (`---- N figure(s) have no simulation in the sampled plan`) and in the
 JSON report (`not_simulated`); their other checks run.
