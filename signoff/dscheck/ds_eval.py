@@ -74,12 +74,9 @@ class CornerEval:
                 return Value(None, f"no side state of the group makes {arc.out} {want} (DC map)")
             vals = []
             for st, e in contrib:
-                r = self._r(ds_sim.table_point(cell, arc.related, st, arc.out, load, b))
-                if r is None:
-                    return Value(None, NOT_PLANNED)
-                m = r[e]
-                if "error" in m or not m.get("ok", True):
-                    return Value(None, "simulation: " + m.get("error", m.get("why", "")))
+                m, why = self._meas(cell, b, arc.related, st, arc.out, load, e)
+                if why is not None:
+                    return why
                 om = m["outs"][arc.out]
                 if arc.ttype == M.TS_ENABLE:
                     if om.get("dir") != want:
@@ -92,18 +89,26 @@ class CornerEval:
             return Value(max(vals))
         vals = []
         for st in arc.side_states(cell.ins):
-            r = self._r(ds_sim.table_point(cell, arc.related, st, arc.out, load, b))
-            if r is None:
-                return Value(None, NOT_PLANNED)
             for e in "rf":
-                m = r[e]
-                if "error" in m or not m.get("ok", True):
-                    return Value(None, "simulation: " + m.get("error", m.get("why", "")))
+                m, why = self._meas(cell, b, arc.related, st, arc.out, load, e)
+                if why is not None:
+                    return why
                 if libcheck.edge_kind(cev, st, arc.related, e, m, arc.out) == want:
                     vals.append(m["outs"][arc.out]["delay"])
         if not vals:
             return Value(None, f"no simulated edge makes {arc.out} {want}")
         return Value(max(vals))
+
+    def _meas(self, cell, b, pin, st, out, load, e):
+        """(measurement, None) of edge e ("r"/"f") of `pin` in side state st at (SLEW, load) with `out` loaded, or
+        (None, a Value saying why there is none: not planned, or the simulation failed)."""
+        r = self._r(ds_sim.table_point(cell, pin, st, out, load, b))
+        if r is None:
+            return None, Value(None, NOT_PLANNED)
+        m = r[e]
+        if "error" in m or not m.get("ok", True):
+            return None, Value(None, "simulation: " + m.get("error", m.get("why", "")))
+        return m, None
 
     def energy(self, name, parc, tname, load):
         """rise_power / fall_power of an internal_power group at (SLEW, load): libcheck's energy per event (the
@@ -128,13 +133,10 @@ class CornerEval:
         vals = []
         for st in parc.side_states(cell.ins):
             pt = ds_sim.table_point(cell, parc.related, st, parc.out, load, b)
-            r = self._r(pt)
-            if r is None:
-                return Value(None, NOT_PLANNED)
             for e in "rf":
-                m = r[e]
-                if "error" in m or not m.get("ok", True):
-                    return Value(None, "simulation: " + m.get("error", m.get("why", "")))
+                m, why = self._meas(cell, b, parc.related, st, parc.out, load, e)
+                if why is not None:
+                    return why
                 k = libcheck.edge_kind(cev, st, parc.related, e, m, parc.out)
                 if libcheck.POWER_DIR.get(k) != want:
                     continue
