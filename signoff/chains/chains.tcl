@@ -796,17 +796,20 @@ proc lamx::chains::main {libf outroot unmetf reuse} {
     lassign [deck $li $chains $win] dtext meas
     set dfile [file join $out spice chains.sp]
     set rdir [expr {$reuse eq "-" ? "" : [file join $reuse spice]}]
-    if {$rdir ne "" && [file exists $rdir/chains.sp] && [file exists $rdir/chains.out] &&
-        [string equal $dtext [slurp $rdir/chains.sp]]} {
+    # the earlier deck, read before this one is written (REUSE may be this run's own folder)
+    set old [expr {$rdir ne "" && [file exists $rdir/chains.sp] && [file exists $rdir/chains.out] ? [slurp $rdir/chains.sp] : ""}]
+    # this deck as ngspice runs it (the kit's models through scripts/kitlib.tcl), the form a stored deck has
+    write_atomic $dfile $dtext
+    lamx::kitlib::deck $dfile
+    set dtext [slurp $dfile]
+    if {$old ne "" && [string equal $dtext $old]} {
         if {[file normalize $rdir] ne [file normalize [file join $out spice]]} {
             file copy -force $rdir/chains.out [file join $out spice chains.out]
         }
-        write_atomic $dfile $dtext
         set stext [slurp [file join $out spice chains.out]]
         set how "reused from [file normalize $reuse] (identical deck)"
     } else {
         file delete -force [file join $out spice chains.out]
-        write_atomic $dfile $dtext
         set stext [lamx::env::ngspice [file join $out spice] $dfile]
         set how "ngspice run"
     }
