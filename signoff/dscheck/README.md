@@ -200,10 +200,14 @@ edits and the exit codes 6 s), 221 s user CPU: another job's two ngspice runs we
 for most of it (1.05 cores' worth of CPU reached this test); in a quieter moment (load 4–6) the check took
 150 s. The full plan on the same cores took 11 min (25 ngspice runs, 912 copies).
 
-Noticed, left alone (reported to the lead):
-* compare_hd.tcl's "total energy per input transition" keeps, per event of a cell with two outputs, only the copy
-  of its last output (a dict key `pin|when` overwritten): for XOR-XNOR @12 fF the event's energy is the copy with
-  XNOR at 12 fF and XOR at 3 fF, not both at 12 fF. This checker follows that definition (and says so).
+Since then (17 Dec, 18:50): every kit peer group is simulated by default (the hd column had been checked only
+by its ratio for xor2 + xnor2, mux2 and mux2i); the pages' total energy per input transition is the mean over an
+event's output copies (compare_hd.tcl), which this checker rebuilds and simulates alike. t27, empty run folder,
+`taskset -c 2,3` while another test ran on cores 0-1: 149 s (1471 checks, 19 ngspice runs, 602 copies; 280
+figures without a simulation of their own, each equal to the Liberty entry it restates, which t25 re-simulates at
+its sampled points).
+
+Noticed:
 * the hd peers' pin-capacitance copies are loaded with the characterisation's smallest and largest load index
   (0.5 / 50 fF), ours with the smallest index and each output's max_capacitance (XOR-XNOR 12 fF, einv 35 fF): the
-  two input-cap columns are not quite the same definition.
+  two input-cap columns are not quite the same definition (left alone).
