@@ -111,6 +111,13 @@ class Checker:
         return self.rep.add(self.pg, fig.where(), ok, f"page {fig.text}{unit} {'=' if ok else '!='} {src} {want:g}{unit}",
                             "exact", page_v=fig.value, indep=want, fig=fig)
 
+    def corner_rows(self, where, rows):
+        """The rows' corners (key "k") against the registry's, in order; then (row, corner, its Corner) for every
+        row of a corner the checker has."""
+        T = self.T
+        self.exact(where, [r["k"] for r in rows], T.corners, "registry corners")
+        return [(r, r["k"], T.corner[r["k"]]) for r in rows if r["k"] in T.corner]
+
     def fail(self, where, text, kind="exact"):
         return self.rep.add(self.pg, where, False, text, kind)
 
@@ -135,11 +142,8 @@ class Checker:
         T, P = self.T, self.P
         self.exact("header | models | file", P.models, os.path.basename(T.corner[T.corners[0]].C.bench.models),
                    "@bench models file")
-        self.exact("header | corners | names", [c["k"] for c in P.corners], T.corners, "registry corners")
-        for c in P.corners:
-            if c["k"] not in T.corner:
-                continue
-            C = T.corner[c["k"]].C
+        for c, k, ce in self.corner_rows("header | corners | names", P.corners):
+            C = ce.C
             self.exact(f"header | {c['k']} | model section", c["sec"], C.section, "registry model")
             self.exact(f"header | {c['k']} | @bench section", c["sec"], C.bench.section, "@bench section")
             self.numeq(c["temp"], C.temp, "registry temp")
@@ -283,12 +287,7 @@ class Checker:
         self.numeq(P.swing_def["cl"], SW.CLOAD / 1e-15, "load of the definition", " fF")
         self.numeq(P.swing_def["hf"], SW.HI_FRAC, "high limit of the definition")
         self.numeq(P.swing_def["lf"], SW.LO_FRAC, "low limit of the definition")
-        self.exact(f"{sec} | rows | corners", [r["k"] for r in P.swing], T.corners, "registry corners")
-        for r in P.swing:
-            k = r["k"]
-            if k not in T.corner:
-                continue
-            ce = T.corner[k]
+        for r, k, ce in self.corner_rows(f"{sec} | rows | corners", P.swing):
             V = ce.C.vdd
             self.printed(r["VDD"], V, ".2f", "registry vdd", " V")
             self.printed(r["high limit"], SW.HI_FRAC * V, ".3f", f"{SW.HI_FRAC} x VDD", " V")
@@ -444,12 +443,7 @@ class Checker:
     def caps_line(self):
         T, P, reg = self.T, self.P, self.reg
         sec = "Delay and internal energy (Liberty)"
-        self.exact(f"{sec} | input C line | corners", [c["k"] for c in P.caps], T.corners, "registry corners")
-        for c in P.caps:
-            k = c["k"]
-            if k not in T.corner:
-                continue
-            ce = T.corner[k]
+        for c, k, ce in self.corner_rows(f"{sec} | input C line | corners", P.caps):
             cell, u = ce.C.cells[self.cell], ce.C.units
             self.exact(f"{sec} | input C {k} | pins", [p for p, _, _ in c["pins"]], reg["inputs"], "registry inputs")
             for p, fr, ff in c["pins"]:

@@ -240,12 +240,17 @@ def read_logic(text, name="page"):
     return P
 
 
-def _func(P, lines):
-    sec = S_FUNC
+def _line_table(sec, lines, what):
+    """The blocks of a section that holds one line and then a table, and that line (else a PageError)."""
     bl = _blocks(lines)
     if [b[0] for b in bl] != ["text", "table"]:
-        raise PageError(f"{sec}: expected one line and the truth table")
-    ln = bl[0][1]
+        raise PageError(f"{sec}: expected one line and {what}")
+    return bl, bl[0][1]
+
+
+def _func(P, lines):
+    sec = S_FUNC
+    bl, ln = _line_table(sec, lines, "the truth table")
     m = _need(RE_FUNCLINE.fullmatch(ln.text), sec, ln, "functions and pins")
     fns = list(RE_FN.finditer(m.group("fns")))
     if ", ".join(f.group(0) for f in fns) != m.group("fns"):
@@ -328,10 +333,7 @@ def _size(P, lines):
 
 def _swing(P, lines):
     sec = S_SWING
-    bl = _blocks(lines)
-    if [b[0] for b in bl] != ["text", "table"]:
-        raise PageError(f"{sec}: expected one line and the table")
-    ln = bl[0][1]
+    bl, ln = _line_table(sec, lines, "the table")
     m = _need(RE_SWTEXT.fullmatch(ln.text), sec, ln, "the swing definition")
     P.swing_def = {k: _fig(sec, "definition", k, ln, m, k) for k in ("cl", "hf", "lf")}
     t = Table(bl[1][1], sec)

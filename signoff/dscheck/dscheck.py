@@ -17,6 +17,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "libcheck"))
 import lc_liberty as L            # noqa: E402
 import lc_sim as S                # noqa: E402
+import libcheck                   # noqa: E402
 import ds_check                   # noqa: E402
 import ds_eval                    # noqa: E402
 import ds_kit as K                # noqa: E402
@@ -107,11 +108,8 @@ def parse_args(argv):
 
 
 def no_kit():
-    kit = os.environ.get("PDKPATH", "")
-    if not kit or not os.path.isfile(os.path.join(kit, "libs.tech", "ngspice", "spinit")):
-        print("nokit: dscheck needs the process kit (source scripts/kit.sh or run dscheck.sh)", file=sys.stderr)
-        return True
-    return False
+    """True (after saying `nokit`) when the process kit is not there: libcheck's test"""
+    return libcheck.no_kit("dscheck")
 
 
 def summary(rep):

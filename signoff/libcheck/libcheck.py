@@ -881,11 +881,11 @@ def summary(rep):
     return by
 
 
-def no_kit():
-    """True (after saying `nokit`) when the process kit set up by scripts/kit.sh is not there."""
+def no_kit(tool="libcheck"):
+    """True (after saying `nokit`) when the process kit set up by scripts/kit.sh is not there (tool: who asks)."""
     kit = os.environ.get("PDKPATH", "")
     if not kit or not os.path.isfile(os.path.join(kit, "libs.tech", "ngspice", "spinit")):
-        print("nokit: libcheck needs the process kit (source scripts/kit.sh or run libcheck.sh)", file=sys.stderr)
+        print(f"nokit: {tool} needs the process kit (source scripts/kit.sh or run {tool}.sh)", file=sys.stderr)
         return True
     return False
 
