@@ -29,10 +29,13 @@ proc lamx::chains::libinfo {libf} {
     if {![regexp {__(([a-z]+)_(\d+)C_(\d+)v(\d+))$} $name -> corner sec tn vi vf]} {
         error "$libf: library name '$name' is not <lib>__<section>_<TTT>C_<V>v<VV>"
     }
-    # @bench lines in the header comment override the name's section (e.g. "@bench section ss")
+    # @bench lines in the header comment (the file's first comment) override the name's section (e.g.
+    # "@bench section ss"); found with string first: a regexp ^\s*/\*(.*?)\*/ prefers the longest match in Tcl
+    # (its first quantifier is greedy) and took seconds to reach the file's last comment
     set bench {}
-    if {[regexp {^\s*/\*(.*?)\*/} $raw -> hdr]} {
-        foreach {- k v} [regexp -all -inline -line {@bench\s+(\S+)\s*=?\s*(\S+)} $hdr] { dict set bench $k $v }
+    set head [string trimleft $raw]
+    if {[string match {/\**} $head] && [set e [string first "*/" $head 2]] > 0} {
+        foreach {- k v} [regexp -all -inline -line {@bench\s+(\S+)\s*=?\s*(\S+)} [string range $head 2 [expr {$e - 1}]]] { dict set bench $k $v }
     }
     if {[dict exists $bench section]} { set sec [dict get $bench section] }
     if {abs([scan $tn %d] - $temp) > 1e-6 || abs("$vi.$vf" - $vdd) > 1e-6} {
@@ -452,7 +455,7 @@ proc lamx::chains::deck {li chains win} {
         lappend L "* ---- $c from [dict get $nl file]: [dict get $nl mapped] special_nfet mapped, [dict get $nl kept] kept" [dict get $nl text]
     }
     lappend L "Vdd vdd 0 $V"
-    set meas {}
+    set meas {}; set saved {}
     set k 0
     foreach ch $chains {
         lappend L "* ---- chain k$k: [dict get $ch cell] [dict get $ch id]"
@@ -485,6 +488,7 @@ proc lamx::chains::deck {li chains win} {
                 set from [expr {$e ? [dict get $v1 $n] : [dict get $v0 $n]}]
                 set to [expr {$e ? [dict get $v0 $n] : [dict get $v1 $n]}]
                 set nm m${k}_${j}_$e
+                if {$e == 0} { lappend saved v([spnet $k $n]) }
                 lappend L [format ".meas tran %s_end find v(%s) at=%.6g" $nm [spnet $k $n] [expr {$b - 1e-12}]]
                 dict set meas $k $n $e [dict create end ${nm}_end val $to]
                 if {$from == $to} continue
@@ -502,6 +506,8 @@ proc lamx::chains::deck {li chains win} {
         }
         incr k
     }
+    # only the measured nets are kept (the solution is the same; ngspice stores far fewer vectors)
+    for {set i 0} {$i < [llength $saved]} {incr i 16} { lappend L ".save [join [lrange $saved $i [expr {$i + 15}]] { }]" }
     lappend L [format ".tran %g %.6g 0 %g" $tstep_s $stop $tmax_s] ".end"
     list [join $L \n]\n $meas
 }
